@@ -1,0 +1,213 @@
+Production trim
+===============
+
+yarnel is trimmed once, in production, at 27 °C and 1.8 V. The f0 code
+(F0_5 .. F0_0) scales the current of every transconductor together, so it moves
+f0 and leaves Q alone. The Q code (Q_4 .. Q_0) sets the current of the damping
+transconductor GQ alone. Both codes are static pins. The macro powers up at the
+reset codes, f0 code 24 and Q code 16, which centre a typical part near 2.00 MHz
+and Q = 8.
+
+The trim is the Python function ``yarnel.trim.trim``. Your tester supplies one
+callable, ``measure(f0_code, q_code)``, which applies the two codes, measures the
+gain magnitude of the macro at five fixed frequencies and returns the readings.
+The function chooses the codes from these readings and returns them with the
+final f0 and Q. When the part or its readings fail, it raises ``TrimError``
+and returns no code, and you must not write codes to that part.
+
+Tester interface
+----------------
+
+``measure`` returns a list of five ``(frequency_hz, gain)`` pairs in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Frequency
+   * - 0
+     - 1.4 MHz
+   * - 1
+     - 1.7 MHz
+   * - 2
+     - 2.0 MHz
+   * - 3
+     - 2.4 MHz
+   * - 4
+     - 2.8 MHz
+
+The gain is the linear magnitude from the tester source to the differential
+output (OUTP - OUTN), as a positive number. Its scale is free, because a gain
+error common to all five readings changes neither f0 nor Q. Each frequency tag
+must match the requested frequency within 0.1%. The codes passed to ``measure``
+are always inside 0 to 63 and 0 to 31.
+
+The readings need a random error of 0.1 dB rms or better between the five
+frequencies. At that accuracy the f0 estimate has a spread (sigma) of 0.14% and
+the Q estimate 1.4%, and no part out of 500 trials at 2.00 MHz and Q = 8 fell
+outside 7.2 to 8.8. Larger errors widen the Q spread in proportion. At 0.2 dB
+rms the Q spread is 2.8%, and the residual checks below begin to refuse good
+parts (0.2% of them at Q = 8.8).
+
+Estimating f0 and Q
+-------------------
+
+An ideal bandpass obeys 1/\|H\|² = A + B f² + C/f². The five readings are fitted
+to this form by least squares, each weighted by its own \|H\|², so that the fit
+minimises relative error. From the fit,
+
+.. math::
+
+   f_0^4 = C/B, \qquad Q^2 = \frac{\sqrt{BC}}{A + 2\sqrt{BC}}, \qquad
+   |H(f_0)| = \frac{1}{\sqrt{A + 2\sqrt{BC}}}
+
+The weighting matters. Without it, the denominator of Q² is a small difference
+of two large terms, and the same 0.1 dB errors put 18% of parts outside 7.2 to
+8.8.
+
+Procedure
+---------
+
+1. Apply the reset codes and measure.
+2. If f0 is more than 1% from 2.00 MHz, set a new f0 code from
+   f0 ∝ (N0 + code)\ :sup:`α`, rounded to the nearest code. Measure again, and
+   check that f0 moved as predicted. Repeat from the new reading until f0 is
+   within 1% or the code no longer changes.
+3. If Q is more than 4% from 8, take the damping of the present code from
+   Q_a = Q / (1 + 2Q / A_vo), which gives gQ/g = 1/Q - 2/A_vo. The damping
+   needed for Q = 8 is 1/8 - 2/A_vo, and the ratio of the two is mapped to a code
+   through gQ ∝ (N0q + code)\ :sup:`β`. Measure again, and check that Q moved
+   as predicted. Repeat from the new reading until Q is within 4% or the code no
+   longer changes.
+4. Accept the part when the last measurement, taken at the final codes, gives f0
+   within 1.96 to 2.04 MHz and Q within 7.2 to 8.8. Write the codes.
+
+When the code needed lies just beyond 0 or the top code, the end code is taken
+if it is predicted to land inside the limits.
+
+The trim stops after 12 measurements at most, which is 60 gain readings. In
+simulation with 0.1 dB errors, parts across the design range took one to six
+measurements. A part whose Q responds 50% more strongly than the settings assume
+settles in a damped swing and took up to nine.
+
+Settings
+--------
+
+Every constant is a field of ``yarnel.trim.TrimSettings``. The DAC constants
+(N0, α, N0q, β and A_vo) are provisional design values and will be replaced by
+values taken from f0 and Q against code at the tt, slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Field
+     - Default
+     - Meaning
+   * - ``n0``, ``alpha``
+     - 72, 1.0
+     - f0 ∝ (n0 + code)\ :sup:`alpha`
+   * - ``f0_reset_code``
+     - 24
+     - f0 code at power-up
+   * - ``n0q``, ``beta``
+     - 30, 1.0
+     - gQ ∝ (n0q + code)\ :sup:`beta`
+   * - ``q_reset_code``
+     - 16
+     - Q code at power-up
+   * - ``a_vo``
+     - 100
+     - DC gain of one transconductor unit
+   * - ``f0_aim``, ``q_aim``
+     - 1%, 4%
+     - a step is taken only when the reading is further from target
+   * - ``residual_bound``
+     - 0.2
+     - largest relative residual of 1/\|H\|² in the weighted fit
+   * - ``peak_residual_bound``
+     - 1.0
+     - largest relative residual of an unweighted fit, within 10% of 2.00 MHz
+   * - ``f0_prediction_floor``, ``f0_prediction_slope``
+     - 0.01, 0.3
+     - allowed error of the f0 change in ln f0
+   * - ``q_prediction_floor``, ``q_prediction_slope``
+     - 0.10, 0.5
+     - allowed error of the Q change in ln Q
+   * - ``max_measurements``
+     - 12
+     - measurement bound
+   * - ``frequency_tolerance``
+     - 0.1%
+     - allowed error of a frequency tag
+
+A re-measured change passes when it differs from the predicted change by no more
+than floor + slope × \|predicted change\|. Each floor is five times the spread of
+the difference of two estimates at 0.1 dB. The f0 slope covers α from 0.85 to
+1.2 against an assumed 1.0. The Q slope covers the loss that Q_a leaves out (the
+excess phase of the transconductors), which can move a Q step by up to 50%.
+
+Errors
+------
+
+Every failure raises ``TrimError``. Its message names the cause, and its
+``measurements`` attribute holds the measurements taken up to that point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Message contains
+   * - no readings, or not a list
+     - ``returned no readings``, ``not a list of readings``
+   * - more or fewer than five readings
+     - ``readings returned, 5 expected``
+   * - a reading that is not a (frequency, gain) pair
+     - ``not a (frequency, gain) pair``, ``fields``
+   * - a missing or non-numeric frequency tag
+     - ``no frequency tag``, ``not a finite number``
+   * - a frequency reported twice
+     - ``reported twice``
+   * - readings out of the order above
+     - ``out of order``
+   * - a tag that is not a requested frequency
+     - ``was requested``
+   * - a gain that is missing, non-numeric, NaN, infinite, zero or negative
+     - ``missing``, ``not a number``, ``not finite``, ``not positive``
+   * - B or C of the fit not positive, so there is no resonance
+     - ``both must be positive``
+   * - Q² not positive
+     - ``which is not positive``
+   * - weighted fit residual above 0.2
+     - ``of the weighted fit``
+   * - unweighted fit residual above 1.0 while f0 is within 10% of target
+     - ``of the unweighted fit``
+   * - f0 or Q did not move as the new code predicted
+     - ``was predicted to give``
+   * - the code needed lies outside 0 to 63 or 0 to 31
+     - ``outside 0 to 63``, ``outside 0 to 31``
+   * - Q too high to trim with the assumed A_vo
+     - ``leaves no damping``
+   * - the final f0 or Q lies outside its limits
+     - ``final f0``, ``final Q``
+   * - 12 measurements taken without convergence
+     - ``measurement bound``
+
+A wrong reading at 2.0 MHz
+--------------------------
+
+Near f0 the 2.0 MHz reading alone sets Q. In the weighted fit that reading has a
+leverage near 1, so the fit follows it and shows almost no residual. A reading
+doubled there gives Q = 16.4 with a largest weighted residual of 0.04, below the
+0.09 that 0.1 dB errors reach. The trim therefore also fits the same readings
+without weights while f0 is within 10% of 2.00 MHz. That fit is held by the
+skirt readings, and the doubled reading leaves a residual of 1.57 against 0.6 or
+less from 0.1 dB errors at Q = 8. Off target the check is not made, because the
+peak then falls on another reading and noise alone can pass the bound, and Q is
+not used there.
+
+With 0.1 dB errors on top, about one doubled reading in seven passes the
+residual check. Its Q of about 16 then needs a Q code beyond the range, fails the
+prediction, or fails the final window, so the part is still refused. A reading
+halved at 2.0 MHz gives Q near 4 and is refused in the same way.

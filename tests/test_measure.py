@@ -1,0 +1,464 @@
+"""Bench measurements on signals with known answers"""
+
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from yarnel.measure import (
+    MeasurementError,
+    amplitude,
+    burst_selectivity_db,
+    f0_q_from_ac,
+    hd3_dbc,
+    largest_step_pct,
+    mean_over,
+    phase_margin_deg,
+    settling_time,
+    worst,
+)
+
+NAN = float("nan")
+
+
+def biquad_magnitude(frequency_hz, f0_hz, q, peak_gain=1.0):
+    x = np.asarray(frequency_hz) / f0_hz
+    return peak_gain / np.sqrt(1.0 + q**2 * (x - 1.0 / x) ** 2)
+
+
+def garbled_axes(axis, values):
+    """Pairs of (axis, values) that every function must refuse."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values)
+    nan_values = values.astype(complex if np.iscomplexobj(values) else float)
+    nan_values[len(values) // 2] = NAN
+    nan_axis = axis.copy()
+    nan_axis[3] = NAN
+    backwards = axis.copy()
+    backwards[[4, 5]] = backwards[[5, 4]]
+    repeated = axis.copy()
+    repeated[5] = repeated[4]
+    return {
+        "empty": (axis[:0], values[:0]),
+        "one point": (axis[:1], values[:1]),
+        "NaN value": (axis, nan_values),
+        "NaN axis": (nan_axis, values),
+        "unequal lengths": (axis, values[:-1]),
+        "unequal lengths other way": (axis[:-1], values),
+        "axis out of order": (backwards, values),
+        "axis repeated": (repeated, values),
+        "two-dimensional": (np.stack([axis, axis]), np.stack([values, values])),
+    }
+
+
+# f0_q_from_ac
+
+AC_FREQUENCIES = np.logspace(math.log10(1.0e6), math.log10(4.0e6), 601)
+
+
+@pytest.mark.parametrize("f0_hz, q", [(2.0e6, 8.0), (1.7e6, 3.0), (2.3e6, 20.0)])
+def test_f0_q_of_a_pure_biquad(f0_hz, q):
+    f0, measured_q = f0_q_from_ac(AC_FREQUENCIES, biquad_magnitude(AC_FREQUENCIES, f0_hz, q, 0.3))
+    assert f0 == pytest.approx(f0_hz, rel=1e-4)
+    assert measured_q == pytest.approx(q, rel=2e-3)
+
+
+def test_f0_q_on_a_coarse_grid():
+    # 11 points a decade, far coarser than a bench sweep
+    frequencies = np.logspace(5, 8, 34)
+    f0, q = f0_q_from_ac(frequencies, biquad_magnitude(frequencies, 2.0e6, 2.0))
+    assert f0 == pytest.approx(2.0e6, rel=0.02)
+    assert q == pytest.approx(2.0, rel=0.05)
+
+
+def test_f0_q_needs_the_peak_inside():
+    rising = biquad_magnitude(AC_FREQUENCIES, 5.0e6, 8.0)
+    with pytest.raises(MeasurementError, match="edge"):
+        f0_q_from_ac(AC_FREQUENCIES, rising)
+    with pytest.raises(MeasurementError, match="edge"):
+        f0_q_from_ac(AC_FREQUENCIES, biquad_magnitude(AC_FREQUENCIES, 0.5e6, 8.0))
+
+
+def test_f0_q_needs_both_half_power_points():
+    low = np.linspace(1.95e6, 3.0e6, 400)
+    with pytest.raises(MeasurementError, match="lower"):
+        f0_q_from_ac(low, biquad_magnitude(low, 2.0e6, 8.0))
+    high = np.linspace(1.0e6, 2.05e6, 400)
+    with pytest.raises(MeasurementError, match="upper"):
+        f0_q_from_ac(high, biquad_magnitude(high, 2.0e6, 8.0))
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(AC_FREQUENCIES[:40], np.ones(40))))
+def test_f0_q_refuses_garbled_input(case):
+    axis, values = garbled_axes(AC_FREQUENCIES, biquad_magnitude(AC_FREQUENCIES, 2.0e6, 8.0))[case]
+    with pytest.raises(MeasurementError):
+        f0_q_from_ac(axis, values)
+
+
+def test_f0_q_refuses_non_positive_magnitude():
+    magnitude = biquad_magnitude(AC_FREQUENCIES, 2.0e6, 8.0)
+    magnitude[10] = 0.0
+    with pytest.raises(MeasurementError):
+        f0_q_from_ac(AC_FREQUENCIES, magnitude)
+    with pytest.raises(MeasurementError):
+        f0_q_from_ac(-AC_FREQUENCIES[::-1], magnitude)
+
+
+# hd3_dbc
+
+F0 = 2.0e6
+
+
+def jittered_time(periods, points_per_period, seed=3):
+    rng = np.random.default_rng(seed)
+    count = periods * points_per_period
+    steps = rng.uniform(0.5, 1.5, count)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time / time[-1] * periods / F0
+
+
+def test_hd3_of_a_known_third_harmonic():
+    t = jittered_time(20, 500)
+    phase = 2 * math.pi * F0 * t
+    value = 0.9 + 0.1 * np.sin(phase) + 0.001 * np.sin(3 * phase + 0.7)
+    assert hd3_dbc(t, value, F0, 10) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_hd3_ignores_the_second_harmonic():
+    t = jittered_time(12, 500)
+    phase = 2 * math.pi * F0 * t
+    value = np.sin(phase) + 0.1 * np.sin(2 * phase) + 0.001 * np.cos(3 * phase)
+    assert hd3_dbc(t, value, F0, 8) == pytest.approx(-60.0, abs=0.2)
+
+
+def test_hd3_uses_the_end_of_the_record():
+    # The early periods carry -20 dBc of third harmonic, the last ten -40 dBc.
+    t = jittered_time(30, 400)
+    phase = 2 * math.pi * F0 * t
+    third = np.where(t < 20 / F0, 0.1, 0.01)
+    value = np.sin(phase) + third * np.sin(3 * phase)
+    assert hd3_dbc(t, value, F0, 10) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_hd3_refuses_a_record_with_no_tone():
+    t = jittered_time(10, 200)
+    with pytest.raises(MeasurementError, match="no tone"):
+        hd3_dbc(t, np.full(t.size, 0.9), F0, 5)
+
+    # A 2 MHz tone analysed at 2.5 MHz over a whole number of both periods
+    with pytest.raises(MeasurementError, match="no tone"):
+        hd3_dbc(t, np.sin(2 * math.pi * F0 * t), 2.5e6, 5)
+
+
+def test_hd3_refuses_a_short_record_or_bad_arguments():
+    t = jittered_time(10, 200)
+    value = np.sin(2 * math.pi * F0 * t)
+    with pytest.raises(MeasurementError, match="shorter"):
+        hd3_dbc(t, value, F0, 11)
+    with pytest.raises(MeasurementError, match="shorter"):
+        hd3_dbc(t, value, 2.0, 1)
+    for cycles in (0, -3, 2.5, True, "5"):
+        with pytest.raises(MeasurementError):
+            hd3_dbc(t, value, F0, cycles)
+    for f0 in (0.0, -F0, NAN):
+        with pytest.raises(MeasurementError):
+            hd3_dbc(t, value, f0, 5)
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
+def test_hd3_refuses_garbled_input(case):
+    t = jittered_time(10, 200)
+    axis, values = garbled_axes(t, np.sin(2 * math.pi * F0 * t))[case]
+    with pytest.raises(MeasurementError):
+        hd3_dbc(axis, values, F0, 5)
+
+
+# settling_time
+
+TAU = 1.0e-6
+SETTLE_TIME = np.linspace(0.0, 20.0e-6, 20001)
+
+
+def test_settling_of_a_rising_exponential():
+    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
+    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(TAU * math.log(100), rel=1e-3)
+    assert settling_time(SETTLE_TIME, value, 0.01, final=1.0) == pytest.approx(TAU * math.log(100), rel=1e-3)
+    assert settling_time(SETTLE_TIME, value, 0.001) == pytest.approx(TAU * math.log(1000), rel=1e-3)
+
+
+def test_settling_from_above():
+    value = 2.0 * (1.0 + 0.5 * np.exp(-SETTLE_TIME / TAU))
+    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(TAU * math.log(50), rel=1e-3)
+
+
+def test_settling_of_a_negative_final_value():
+    value = -0.3 * (1.0 - np.exp(-SETTLE_TIME / TAU))
+    assert settling_time(SETTLE_TIME, value, 0.02) == pytest.approx(TAU * math.log(50), rel=1e-3)
+
+
+def test_settling_counts_from_t_start():
+    start = 3.0e-6
+    value = np.where(SETTLE_TIME < start, 0.0, 1.0 - np.exp(-(SETTLE_TIME - start) / TAU))
+    assert settling_time(SETTLE_TIME, value, 0.01, t_start=start) == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settling_waits_for_the_last_exit():
+    # A glitch from 10.0 to 10.1 us leaves the band after the signal has first settled.
+    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
+    value[(SETTLE_TIME >= 10.0e-6) & (SETTLE_TIME <= 10.1e-6)] += 0.05
+    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(10.1e-6, abs=2e-9)
+
+
+def test_settling_of_a_signal_already_settled():
+    assert settling_time(SETTLE_TIME, np.full(SETTLE_TIME.size, 0.7), 0.01) == 0.0
+
+
+def test_settling_refuses_a_signal_that_never_settles():
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(SETTLE_TIME, 1.0 + SETTLE_TIME / 20.0e-6, 0.01)
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(SETTLE_TIME, 1.0 + 0.1 * np.sin(2 * math.pi * 1e6 * SETTLE_TIME), 0.01)
+
+    # The exponential has settled to 1, not to the value given.
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(SETTLE_TIME, 1.0 - np.exp(-SETTLE_TIME / TAU), 0.01, final=1.05)
+
+    # Settled too late for the last tenth of the record to be flat
+    slow = 1.0 - np.exp(-SETTLE_TIME / (10 * TAU))
+    with pytest.raises(MeasurementError, match="not settled"):
+        settling_time(SETTLE_TIME, slow, 0.01)
+
+
+def test_settling_refuses_bad_arguments():
+    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
+    for tolerance in (0.0, -0.01, NAN):
+        with pytest.raises(MeasurementError):
+            settling_time(SETTLE_TIME, value, tolerance)
+    for start in (-1e-6, 20.0e-6, 30.0e-6, NAN):
+        with pytest.raises(MeasurementError):
+            settling_time(SETTLE_TIME, value, 0.01, t_start=start)
+    with pytest.raises(MeasurementError, match="zero"):
+        settling_time(SETTLE_TIME, np.exp(-SETTLE_TIME / TAU), 0.01, final=0.0)
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
+def test_settling_refuses_garbled_input(case):
+    axis, values = garbled_axes(SETTLE_TIME, 1.0 - np.exp(-SETTLE_TIME / TAU))[case]
+    with pytest.raises(MeasurementError):
+        settling_time(axis, values, 0.01)
+
+
+# burst_selectivity_db
+
+
+def test_selectivity_against_the_largest_other_burst():
+    assert burst_selectivity_db({1.0e6: 0.05, 2.0e6: 1.0, 4.0e6: 0.1}, 2.0e6) == pytest.approx(20.0)
+    assert burst_selectivity_db({1.0e6: 0.1, 2.0e6: 1.0, 4.0e6: 0.05}, 2.0e6) == pytest.approx(20.0)
+    assert burst_selectivity_db({4.0e6: 0.1, 1.0e6: 0.05, 2.0e6: 1.0}, 2.0e6) == pytest.approx(20.0)
+
+
+def test_selectivity_can_be_negative():
+    value = burst_selectivity_db({1.0e6: 0.5, 2.0e6: 0.25, 4.0e6: 0.1}, 2.0e6)
+    assert value == pytest.approx(-20 * math.log10(2))
+
+
+@pytest.mark.parametrize(
+    "amplitudes",
+    [
+        {1.0e6: 0.05, 4.0e6: 0.1},
+        {2.0e6: 1.0},
+        {},
+        {1.0e6: 0.0, 2.0e6: 1.0},
+        {1.0e6: 0.1, 2.0e6: -1.0},
+        {1.0e6: NAN, 2.0e6: 1.0},
+        {1.0e6: 0.1, 2.0e6: None},
+        [(1.0e6, 0.1), (2.0e6, 1.0)],
+    ],
+)
+def test_selectivity_refuses_garbled_input(amplitudes):
+    with pytest.raises(MeasurementError):
+        burst_selectivity_db(amplitudes, 2.0e6)
+
+
+# amplitude
+
+WAVE_TIME = np.linspace(0.0, 10.0e-6, 10001)
+
+
+def test_amplitude_is_half_peak_to_peak():
+    value = 0.9 + 0.1 * np.sin(2 * math.pi * F0 * WAVE_TIME)
+    assert amplitude(WAVE_TIME, value, 0.0, 10.0e-6) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_amplitude_reads_only_its_window():
+    size = np.where(WAVE_TIME < 5.0e-6, 0.2, 0.1)
+    value = 0.5 + size * np.sin(2 * math.pi * F0 * WAVE_TIME)
+    assert amplitude(WAVE_TIME, value, 6.0e-6, 10.0e-6) == pytest.approx(0.1, rel=1e-4)
+    assert amplitude(WAVE_TIME, value, 0.0, 4.0e-6) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_amplitude_refuses_an_empty_window():
+    value = np.sin(2 * math.pi * F0 * WAVE_TIME)
+    for t0, t1 in ((5.0e-6, 5.0e-6), (6.0e-6, 5.0e-6), (20.0e-6, 30.0e-6), (5.0e-6, 5.0005e-6), (NAN, 1.0e-6)):
+        with pytest.raises(MeasurementError):
+            amplitude(WAVE_TIME, value, t0, t1)
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
+def test_amplitude_refuses_garbled_input(case):
+    axis, values = garbled_axes(WAVE_TIME, np.sin(2 * math.pi * F0 * WAVE_TIME))[case]
+    with pytest.raises(MeasurementError):
+        amplitude(axis, values, 0.0, 10.0e-6)
+
+
+# largest_step_pct
+
+
+def test_largest_step_in_both_orders():
+    values = [100.0, 101.0, 103.0, 103.5]
+    step, index = largest_step_pct(values)
+    assert (step, index) == (pytest.approx(100 * 2 / 101), 1)
+    step, index = largest_step_pct(values[::-1])
+    assert (step, index) == (pytest.approx(100 * 2 / 103), 1)
+
+
+def test_largest_step_at_either_end():
+    assert largest_step_pct([1.0, 1.05, 1.06]) == (pytest.approx(5.0), 0)
+    assert largest_step_pct([1.0, 1.01, 1.1]) == (pytest.approx(100 * 0.09 / 1.01), 1)
+    assert largest_step_pct([2.0, 1.0, 1.01]) == (pytest.approx(50.0), 0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, NAN, 1.1], [1.0, 0.0, 1.1], [[1.0, 1.1], [1.2, 1.3]]])
+def test_largest_step_refuses_garbled_input(values):
+    with pytest.raises(MeasurementError):
+        largest_step_pct(values)
+
+
+# worst
+
+
+def test_worst_in_each_sense():
+    figures = {"tt": 1.0, "slow": -3.0, "fast": 2.0}
+    assert worst(figures, "max") == ("fast", 2.0)
+    assert worst(figures, "min") == ("slow", -3.0)
+    assert worst(figures, "abs") == ("slow", -3.0)
+
+    swapped = {"tt": -1.0, "slow": 3.0, "fast": -2.0}
+    assert worst(swapped, "max") == ("slow", 3.0)
+    assert worst(swapped, "min") == ("fast", -2.0)
+    assert worst(swapped, "abs") == ("slow", 3.0)
+
+
+def test_worst_does_not_depend_on_order():
+    figures = {"a": 0.5, "b": -0.7, "c": 0.6}
+    reordered = dict(reversed(list(figures.items())))
+    for sense in ("max", "min", "abs"):
+        assert worst(figures, sense) == worst(reordered, sense)
+    assert worst(figures, "abs") == ("b", -0.7)
+
+
+@pytest.mark.parametrize(
+    "figures, sense",
+    [({}, "max"), ({"a": NAN, "b": 1.0}, "max"), ({"a": 1.0}, "largest"), ({"a": "1"}, "min"), ([1.0, 2.0], "max")],
+)
+def test_worst_refuses_garbled_input(figures, sense):
+    with pytest.raises(MeasurementError):
+        worst(figures, sense)
+
+
+# phase_margin_deg
+
+LOOP_FREQUENCIES = np.logspace(0, 9, 2701)
+
+
+def single_pole(frequency, dc_gain, pole):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+def test_margin_of_a_single_pole_loop():
+    loop = single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3)
+    crossing = 1.0e3 * math.sqrt(100.0**2 - 1)
+    expected = 180.0 - math.degrees(math.atan(crossing / 1.0e3))
+    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(90.57, abs=0.01)
+
+
+def test_margin_of_a_two_pole_loop():
+    loop = single_pole(LOOP_FREQUENCIES, 1.0e3, 1.0e3) / (1 + 1j * LOOP_FREQUENCIES / 1.0e6)
+    crossing = brentq(lambda f: abs(1.0e3 / ((1 + 1j * f / 1.0e3) * (1 + 1j * f / 1.0e6))) - 1, 1e3, 1e8)
+    expected = 180.0 - math.degrees(math.atan(crossing / 1.0e3) + math.atan(crossing / 1.0e6))
+    assert 45.0 < expected < 60.0
+    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
+
+
+def test_margin_of_an_unstable_three_pole_loop():
+    # The phase passes -180 degrees, so the margin is negative, not 360 minus it.
+    loop = 1.0e3 / (1 + 1j * LOOP_FREQUENCIES / 1.0e3) ** 3
+    x = math.sqrt(100.0 - 1.0)
+    expected = 180.0 - 3 * math.degrees(math.atan(x))
+    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
+    assert expected < -70.0
+
+
+def resonant_loop(frequency):
+    # single pole crossing near 1 MHz, then a Q = 50 resonance at 10 MHz that lifts |T| to 5
+    s = np.asarray(frequency) / 1.0e7
+    return single_pole(frequency, 100.0, 1.0e4) / (1 + 1j * s / 50 - s**2)
+
+
+def test_margin_at_the_first_crossing():
+    loop = resonant_loop(LOOP_FREQUENCIES)
+    assert abs(resonant_loop(1.0e7)) > 4
+    first = brentq(lambda f: abs(resonant_loop(f)) - 1, 1.0e4, 5.0e6)
+    expected = 180.0 + math.degrees(np.angle(resonant_loop(first)))
+    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
+
+
+def test_margin_refuses_a_loop_with_no_crossing():
+    with pytest.raises(MeasurementError, match="never"):
+        phase_margin_deg(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 0.5, 1.0e3))
+    with pytest.raises(MeasurementError, match="never"):
+        phase_margin_deg(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 1.0e12, 1.0e3))
+
+
+def test_margin_refuses_a_loop_of_the_wrong_sign():
+    with pytest.raises(MeasurementError, match="negative feedback"):
+        phase_margin_deg(LOOP_FREQUENCIES, -single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3))
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10, dtype=complex))))
+def test_margin_refuses_garbled_input(case):
+    axis, values = garbled_axes(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3))[case]
+    with pytest.raises(MeasurementError):
+        phase_margin_deg(axis, values)
+
+
+# mean_over
+
+
+def test_mean_is_weighted_by_time():
+    # Samples crowd towards the end, where a plain average of samples would read about 0.77.
+    t = np.linspace(0.0, 1.0, 201) ** 0.3
+    assert np.mean(t) > 0.7
+    assert mean_over(t, t, 0.0, 1.0) == pytest.approx(0.5, rel=1e-9)
+    assert mean_over(t, t, 0.2, 0.6) == pytest.approx(0.4, rel=1e-9)
+    assert mean_over(t, 2.0 - t, 0.2, 0.6) == pytest.approx(1.6, rel=1e-9)
+
+
+def test_mean_of_a_sine_over_whole_periods():
+    value = 0.25 + np.sin(2 * math.pi * F0 * WAVE_TIME)
+    assert mean_over(WAVE_TIME, value, 1.0e-6, 6.0e-6) == pytest.approx(0.25, abs=1e-4)
+
+
+def test_mean_refuses_an_empty_window():
+    for t0, t1 in ((0.5, 0.5), (0.6, 0.2), (-0.1, 0.5), (0.5, 1.1), (NAN, 0.5)):
+        with pytest.raises(MeasurementError):
+            mean_over([0.0, 0.5, 1.0], [1.0, 2.0, 3.0], t0, t1)
+
+
+@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
+def test_mean_refuses_garbled_input(case):
+    axis, values = garbled_axes(WAVE_TIME, np.sin(WAVE_TIME))[case]
+    with pytest.raises(MeasurementError):
+        mean_over(axis, values, 1.0e-6, 6.0e-6)

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+L 4 -80 -60 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 60 -60 80 -60 {}
+L 4 60 -40 80 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 40 -60 40 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=INP dir=in}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=INN dir=in}
+B 5 77.5 -62.5 82.5 -57.5 {name=OUTP dir=out}
+B 5 77.5 -42.5 82.5 -37.5 {name=OUTN dir=out}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBB dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=VDD dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=VSS dir=inout}
+T {@symname} -40 -100 0 0 0.3 0.3 {}
+T {@name} -40 90 0 0 0.2 0.2 {}
+T {INP} -55 -66 0 0 0.2 0.2 {}
+T {INN} -55 -46 0 0 0.2 0.2 {}
+T {OUTP} 55 -66 0 1 0.2 0.2 {}
+T {OUTN} 55 -46 0 1 0.2 0.2 {}
+T {VBB} -55 -6 0 0 0.2 0.2 {}
+T {VDD} -55 34 0 0 0.2 0.2 {}
+T {VSS} -55 54 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+"""yarnel receive-path macro support code"""

@@ -1,0 +1,266 @@
+"""Bench measurements on simulated traces"""
+
+from __future__ import annotations
+
+import math
+import numbers
+from typing import Mapping
+
+import numpy as np
+
+# Half-power level, so that an ideal biquad gives Q = f0 / bandwidth exactly
+HALF_POWER_DB = 10.0 * math.log10(2.0)
+
+# Resampling density of hd3_dbc
+SAMPLES_PER_PERIOD = 128
+
+
+class MeasurementError(ValueError):
+    """The input is garbled or the signal holds no answer."""
+
+
+def _axis(axis, values, name, minimum=2, complex_values=False):
+    x = np.asarray(axis, dtype=float)
+    y = np.asarray(values, dtype=complex if complex_values else float)
+    if x.ndim != 1 or y.ndim != 1:
+        raise MeasurementError(f"{name} and its values must be one-dimensional")
+    if x.size != y.size:
+        raise MeasurementError(f"{name} has {x.size} points but there are {y.size} values")
+    if x.size < minimum:
+        raise MeasurementError(f"{name} needs {minimum} or more points, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{name} or its values hold NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{name} is not strictly increasing")
+    return x, y
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise MeasurementError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _window(t0, t1):
+    t0 = _finite(t0, "t0")
+    t1 = _finite(t1, "t1")
+    if not t1 > t0:
+        raise MeasurementError(f"window {t0:g} to {t1:g} s is empty")
+    return t0, t1
+
+
+def f0_q_from_ac(freq_hz, magnitude) -> tuple[float, float]:
+    """Centre frequency and Q of a resonance in an AC magnitude (linear, any scale).
+
+    f0 is the vertex of a parabola through the three points nearest the peak on dB against
+    log frequency. Q is f0 over the half-power (-3.01 dB) bandwidth, each edge interpolated
+    linearly on dB against log frequency.
+    """
+    f, m = _axis(freq_hz, magnitude, "frequency", minimum=3)
+    if np.any(f <= 0) or np.any(m <= 0):
+        raise MeasurementError("frequencies and magnitudes must be positive")
+    u = np.log(f)
+    level = 20.0 * np.log10(m)
+
+    # interpolate the peak
+    k = int(np.argmax(level))
+    if k == 0 or k == f.size - 1:
+        raise MeasurementError(f"the peak lies at the edge of the data ({f[k]:g} Hz)")
+    offset = u[k - 1 : k + 2] - u[k]
+    a, b, c = np.polyfit(offset, level[k - 1 : k + 2], 2)
+    if a < 0:
+        vertex = u[k] - b / (2 * a)
+        peak_db = c - b * b / (4 * a)
+    else:
+        vertex, peak_db = u[k], level[k]
+    f0 = math.exp(vertex)
+
+    # find the half-power edges
+    edge = peak_db - HALF_POWER_DB
+    below = np.nonzero(level[:k] < edge)[0]
+    above = np.nonzero(level[k + 1 :] < edge)[0]
+    if below.size == 0:
+        raise MeasurementError("the lower -3 dB point lies below the data")
+    if above.size == 0:
+        raise MeasurementError("the upper -3 dB point lies above the data")
+    i = below[-1]
+    j = k + 1 + above[0]
+    lower = math.exp(np.interp(edge, [level[i], level[i + 1]], [u[i], u[i + 1]]))
+    upper = math.exp(np.interp(edge, [level[j], level[j - 1]], [u[j], u[j - 1]]))
+    return f0, f0 / (upper - lower)
+
+
+def hd3_dbc(time_s, value, f0_hz, cycles) -> float:
+    """Third harmonic against the fundamental, in dBc, over the last ``cycles`` periods.
+
+    The record is resampled linearly onto SAMPLES_PER_PERIOD points a period, so the
+    simulator's time step must be fine enough to follow the third harmonic.
+    """
+    t, v = _axis(time_s, value, "time", minimum=4)
+    f0 = _finite(f0_hz, "f0_hz")
+    if f0 <= 0:
+        raise MeasurementError("f0_hz must be positive")
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise MeasurementError(f"cycles must be a positive whole number, got {cycles!r}")
+
+    # resample the last whole periods
+    span = cycles / f0
+    start = t[-1] - span
+    if start < t[0] - 1e-9 * span:
+        raise MeasurementError(f"record of {t[-1] - t[0]:g} s is shorter than {cycles} periods")
+    points = cycles * SAMPLES_PER_PERIOD
+    grid = start + span * np.arange(points) / points
+    samples = np.interp(grid, t, v)
+
+    # compare the harmonic bins
+    spectrum = np.fft.rfft(samples)
+    fundamental = 2.0 * abs(spectrum[cycles]) / points
+    third = 2.0 * abs(spectrum[3 * cycles]) / points
+    swing = 0.5 * (samples.max() - samples.min())
+    if not swing > 0 or fundamental < 0.01 * swing:
+        raise MeasurementError(f"no tone at {f0:g} Hz in the record")
+    if third == 0:
+        raise MeasurementError("the third harmonic is exactly zero")
+    return 20.0 * math.log10(third / fundamental)
+
+
+def settling_time(time_s, value, rel_tol, t_start=0.0, final=None) -> float:
+    """Time after t_start from which the signal stays within rel_tol of its final value.
+
+    Without ``final`` the final value is the time-weighted mean of the last 10% of the record
+    after t_start. That last part must itself lie within the tolerance, or the signal has not
+    settled. The exit from the tolerance band is interpolated linearly.
+    """
+    t, v = _axis(time_s, value, "time", minimum=3)
+    tolerance = _finite(rel_tol, "rel_tol")
+    if tolerance <= 0:
+        raise MeasurementError("rel_tol must be positive")
+    begin = _finite(t_start, "t_start")
+    if not t[0] <= begin < t[-1]:
+        raise MeasurementError(f"t_start of {begin:g} s lies outside the record")
+
+    # take the final value
+    tail = t >= t[-1] - 0.1 * (t[-1] - begin)
+    if np.count_nonzero(tail) < 2:
+        raise MeasurementError("the last part of the record holds fewer than two points")
+    if final is None:
+        target = float(np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+    else:
+        target = _finite(final, "final")
+    band = tolerance * abs(target)
+    if band == 0:
+        raise MeasurementError("the final value is zero, so a relative tolerance has no band")
+    if np.max(np.abs(v[tail] - target)) > band:
+        raise MeasurementError("the signal has not settled by the end of the record")
+
+    # find the last exit from the band
+    inside = t >= begin
+    error = v - target
+    outside = np.nonzero(inside & (np.abs(error) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    edge = math.copysign(band, error[i])
+    fraction = (error[i] - edge) / (error[i] - error[i + 1])
+    return float(t[i] + fraction * (t[i + 1] - t[i]) - begin)
+
+
+def burst_selectivity_db(amplitudes: Mapping[float, float], pass_hz: float) -> float:
+    """20 log10 of the amplitude at pass_hz over the largest amplitude at any other frequency."""
+    if not isinstance(amplitudes, Mapping):
+        raise MeasurementError("amplitudes must map frequency to amplitude")
+    if len(amplitudes) < 2:
+        raise MeasurementError("selectivity needs the pass frequency and at least one other")
+    wanted = _finite(pass_hz, "pass_hz")
+    passed = None
+    others = []
+    for frequency, amplitude in amplitudes.items():
+        frequency = _finite(frequency, "frequency")
+        amplitude = _finite(amplitude, f"amplitude at {frequency:g} Hz")
+        if amplitude <= 0:
+            raise MeasurementError(f"amplitude at {frequency:g} Hz is {amplitude:g}, not positive")
+        if abs(frequency - wanted) <= 1e-9 * abs(wanted):
+            passed = amplitude
+        else:
+            others.append(amplitude)
+    if passed is None:
+        raise MeasurementError(f"no amplitude at the pass frequency {wanted:g} Hz")
+    return 20.0 * math.log10(passed / max(others))
+
+
+def amplitude(time_s, value, t0, t1) -> float:
+    """Half of the peak-to-peak value of the samples from t0 to t1."""
+    t, v = _axis(time_s, value, "time")
+    t0, t1 = _window(t0, t1)
+    chosen = v[(t >= t0) & (t <= t1)]
+    if chosen.size < 2:
+        raise MeasurementError(f"window {t0:g} to {t1:g} s holds fewer than two samples")
+    return float(0.5 * (chosen.max() - chosen.min()))
+
+
+def largest_step_pct(values_in_code_order) -> tuple[float, int]:
+    """Largest |v[i+1] / v[i] - 1| in percent, and the lower code i of that step."""
+    v = np.asarray(values_in_code_order, dtype=float)
+    if v.ndim != 1 or v.size < 2:
+        raise MeasurementError("steps need two or more values in a one-dimensional array")
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("values hold NaN or infinity")
+    if np.any(v[:-1] == 0):
+        raise MeasurementError("a value of zero has no relative step")
+    steps = np.abs(v[1:] / v[:-1] - 1.0) * 100.0
+    index = int(np.argmax(steps))
+    return float(steps[index]), index
+
+
+def worst(figures: Mapping[str, float], sense: str) -> tuple[str, float]:
+    """The worst entry: largest for "max", smallest for "min", largest magnitude for "abs"."""
+    if sense not in ("max", "min", "abs"):
+        raise MeasurementError(f"sense must be max, min or abs, got {sense!r}")
+    if not isinstance(figures, Mapping) or not figures:
+        raise MeasurementError("no figures to choose from")
+    entries = [(name, _finite(value, f"figure {name}")) for name, value in figures.items()]
+    key = {"max": lambda entry: entry[1], "min": lambda entry: -entry[1], "abs": lambda entry: abs(entry[1])}[sense]
+    return max(entries, key=key)
+
+
+def phase_margin_deg(freq_hz, loop_gain_complex) -> float:
+    """Phase margin at the first frequency where |T| falls through 1.
+
+    T is the loop gain of a negative-feedback loop taken so that it is positive at DC (the loop
+    closes as 1 + T), so a single-pole loop runs from 0 to -90 degrees. The phase is unwrapped
+    from the lowest frequency, and the margin is 180 + angle(T) at the crossing, interpolated on
+    log frequency and log |T|. Raises when the lowest point is not above unity with a phase
+    inside +-90 degrees, or when |T| never falls through 1.
+    """
+    f, t = _axis(freq_hz, loop_gain_complex, "frequency", minimum=2, complex_values=True)
+    if np.any(f <= 0):
+        raise MeasurementError("frequencies must be positive")
+    magnitude = np.abs(t)
+    if np.any(magnitude == 0):
+        raise MeasurementError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if abs(phase[0]) >= 90.0:
+        raise MeasurementError(f"loop gain starts at {phase[0]:.1f} degrees, so it is not negative feedback")
+    if magnitude[0] <= 1.0:
+        raise MeasurementError("|T| starts at or below 1, so it never crosses unity")
+
+    # find the first crossing
+    falls = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
+    if falls.size == 0:
+        raise MeasurementError("|T| never falls through 1 in the data")
+    i = falls[0]
+    level = np.log(magnitude[i : i + 2])
+    fraction = level[0] / (level[0] - level[1])
+    return float(180.0 + phase[i] + fraction * (phase[i + 1] - phase[i]))
+
+
+def mean_over(time_s, value, t0, t1) -> float:
+    """Time-weighted (trapezoid) mean from t0 to t1, with the window edges interpolated."""
+    t, v = _axis(time_s, value, "time")
+    t0, t1 = _window(t0, t1)
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError(f"window {t0:g} to {t1:g} s runs outside the record")
+    middle = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[middle], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[middle], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(values, times) / (t1 - t0))
