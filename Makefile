@@ -6,11 +6,15 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists main test pytest signoff clean
+.PHONY: all setup netlists main test pytest signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # netlist each leaf cell as a subcircuit; xschem exits 0 even when it writes nothing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

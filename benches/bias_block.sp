@@ -61,7 +61,7 @@ Evg5p vg5p 0 vg5 0 1
 
 * unit half as the filter sees it, drain held at VCM, for I_h. The probes are
 * 16 halves in parallel (mult=16) so that their own mismatch is that of the
-* average over G1 and G2, and the benches divide by 16.
+* average over G1 and G2, and the bench divides by 16.
 Edp dpx 0 vcm 0 1
 Vdp dpx dp dc 0
 xm1p dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16

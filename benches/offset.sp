@@ -18,10 +18,10 @@ xload outp outn yarnel_load
 xtransducer inp inn inn yarnel_transducer
 
 .control
-tran 20n 40u
+tran 100n 20u
 let vdiff = v(outp) - v(outn)
-meas tran vos avg vdiff from=36u to=40u
-meas tran vos_early avg vdiff from=28u to=32u
+meas tran vos avg vdiff from=16u to=20u
+meas tran vos_early avg vdiff from=12u to=16u
 let vos_mv = vos * 1000
 let drift_mv = (vos - vos_early) * 1000
 echo "vos_mv = $&vos_mv"

@@ -18,64 +18,59 @@ LOOPS = (
     ("servo_vg5q", (("vg5q", "vg5qr"),)),
 )
 NODES = ("bpp", "bpn", "lpp", "lpn", "sbpp", "sbpn", "slpp", "slpn", "vg5", "vg5r", "vg5q", "vg5qr")
-TIES = {"sbpp": "bpp", "sbpn": "bpn", "slpp": "lpp", "slpn": "lpn", "vg5r": "vg5", "vg5qr": "vg5q"}
 
 
-def instance(loop, pairs):
-    """One copy of the macro with this loop opened and every other loop closed."""
-    node = {name: f"{name}_{loop}" for name in NODES}
-    lines = [f"x{loop} inp_{loop} inn_{loop} outp_{loop} outn_{loop} "
-             "f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 "
-             + " ".join(node[name] for name in NODES) + " vdd vdd vdd vdd 0 yarnel_blocks",
-             f"xload_{loop} outp_{loop} outn_{loop} yarnel_load",
-             f"xtester_{loop} inp_{loop} inn_{loop} 0 yarnel_tester"]
-    opened = {sense for _, sense in pairs}
-    for sense, source in TIES.items():
-        if sense not in opened:
-            lines.append(f"Rtie_{sense}_{loop} {node[source]} {node[sense]} 1m")
+def breaks():
+    """One copy of the macro with a break in every loop. The break of loop k is
+    open while the parameter opened equals k and closed otherwise."""
+    lines = ["xblocks inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 "
+             + " ".join(NODES) + " vdd vdd vdd vdd 0 yarnel_blocks",
+             "Vtest test 0 dc 0 ac 1"]
 
-    # Close DC through 1 MH and drive AC through 1 F, so that above 1 Hz the
-    # loop is open and the injected signal is the whole input of the break.
-    lines.append(f"Vtest_{loop} test_{loop} 0 dc 0 ac 1")
-    for source, sense in pairs:
-        lines.append(f"Lbreak_{sense}_{loop} {node[source]} {node[sense]} 1meg")
-        lines.append(f"Cbreak_{sense}_{loop} {node[sense]} test_{loop} 1")
-    returned = " + ".join(f"v({node[source]})" for source, _ in pairs)
-    lines.append(f"let t_{loop} = -({returned}) / {len(pairs)}")
+    # Close DC through 1 MH and drive AC through 1 F, so that above 1 Hz an open
+    # loop is driven only by the test source; a closed break is 1 nH and 1e-20 F.
+    for index, (loop, pairs) in enumerate(LOOPS):
+        for source, sense in pairs:
+            lines.append(f"Lbreak_{sense} {source} {sense} {{opened == {index} ? 1e6 : 1e-9}}")
+            lines.append(f"Cbreak_{sense} {sense} test {{opened == {index} ? 1 : 1e-20}}")
     return lines
+
+
+def returned(pairs):
+    signal = " + ".join(f"v({source})" for source, _ in pairs)
+    return f"-({signal}) / {len(pairs)}"
 
 
 def main():
     header, netlist, folder = sim.environment()
     f0_reset, q_reset = sim.reset_codes()
-    elements, measures = [], []
-    for loop, pairs in LOOPS:
-        lines = instance(loop, pairs)
-        elements += [line for line in lines if not line.startswith("let ")]
-        measures += [line for line in lines if line.startswith("let ")]
     f0_codes = (0, f0_reset, 63)
     control = []
     for code in f0_codes:
-        control += [f"alterparam f0code = {code}", "reset", "ac dec 40 100 1g"]
-        control += measures
-        control.append(f"wrdata loops_{code}.txt " + " ".join(f"t_{loop}" for loop, _ in LOOPS))
-    body = (f".param f0code={f0_reset} qcode={q_reset}\n"
+        for index, (loop, pairs) in enumerate(LOOPS):
+            control += [f"alterparam f0code = {code}", f"alterparam opened = {index}", "reset",
+                        "ac dec 20 100 1g", f"let t = {returned(pairs)}",
+                        f"wrdata loop_{loop}_{code}.txt t"]
+    body = (f".param f0code={f0_reset} qcode={q_reset} opened=0\n"
             "Vsup vsup 0 {vdd}\nRsup vsup vdd 1\n"
             "xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel_pins "
             "f0code={f0code} qcode={qcode}\n"
-            + "\n".join(elements) + "\n.control\n" + "\n".join(control) + "\n.endc")
+            "xload outp outn yarnel_load\nxtester inp inn 0 yarnel_tester\n"
+            + "\n".join(breaks()) + "\n.control\n" + "\n".join(control) + "\n.endc")
     print("opening each loop at f0 codes " + ", ".join(map(str, f0_codes)), flush=True)
     sim.run(folder, "loops", "yarnel loops opened", body, header, netlist)
 
     margins = {}
     for code in f0_codes:
-        data = numpy.loadtxt(pathlib.Path(folder) / f"loops_{code}.txt", ndmin=2)
-        if data.shape[1] != 3 * len(LOOPS):
-            raise sim.SimulationError(f"loops_{code}.txt has {data.shape[1]} columns")
-        for index, (loop, _) in enumerate(LOOPS):
-            frequency = data[:, 3 * index]
-            gain = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
-            margin = measure.phase_margin_deg(frequency, gain)
+        for loop, _ in LOOPS:
+            path = pathlib.Path(folder) / f"loop_{loop}_{code}.txt"
+            if not path.exists():
+                raise sim.SimulationError(f"{path.name} was not written")
+            data = numpy.loadtxt(path, ndmin=2)
+            if data.shape[1] != 3 or data.shape[0] < 10:
+                raise sim.SimulationError(f"{path.name} has shape {data.shape}")
+            gain = data[:, 1] + 1j * data[:, 2]
+            margin = measure.phase_margin_deg(data[:, 0], gain)
             margins[f"{loop}_code{code}"] = margin
             print(f"pm_{loop}_code{code} = {margin:.2f}")
             print(f"dc_gain_{loop}_code{code} = {abs(gain[0]):.4g}")

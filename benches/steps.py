@@ -19,7 +19,7 @@ while code < {codes}
   alterparam {kind}code = $&code
   alterparam {fixed}
   reset
-  ac dec 300 0.8meg 6meg
+  ac dec 200 0.8meg 6meg
   let gain = mag(v(outp) - v(outn))
   set fname = {kind}_{{$&code}}.txt
   wrdata $fname gain

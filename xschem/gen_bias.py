@@ -8,7 +8,7 @@ import pathlib
 # DAC_DIODE_UNITS centres the reset code, N0 sets the step at code 0 against the span.
 N0 = 98
 REPLICAS = 3
-DAC_DIODE_UNITS = 89
+DAC_DIODE_UNITS = 84
 DAC_REFERENCE = 4
 
 # Q DAC settings: I_Q = I_uq (N0Q + code), I_uq / I_h = 1 / (QDAC_DIODE_UNITS Q_REPLICAS)

@@ -106,7 +106,7 @@ def response(folder, name, header, netlist, f0code, qcode, at=None, start=0.8e6,
 
 
 # trim settings of this design, measured on the schematic at typical
-DESIGN = {"n0": 86.0, "alpha": 1.2, "n0q": 30.0, "beta": 0.8, "a_vo": 100.0}
+DESIGN = {"n0": 98.0, "alpha": 1.2, "n0q": 33.0, "beta": 2.0, "a_vo": 100.0}
 
 
 def design_settings():

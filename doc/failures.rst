@@ -1,0 +1,35 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix.
+
+OTA operating point at the fast corner
+   The core with ideal bias failed to find an operating point at ff, 85 C and
+   1.98 V, because Newton's method and every gmin and source stepping stalled on
+   the many common-mode loops in parallel. The unit was reworked until the core
+   converged at every corner, and every macro bench now runs with the KLU solver,
+   which also halves the time of an operating point of the whole macro (13 s
+   against 25 s at tt).
+
+Follower output too low
+   The output common mode of the first buffer (followers of 10/1) was 0.23 V at
+   tt, because a low-threshold follower at 15 uA with its body on VSS still needs
+   about 0.6 V of V_GS. The followers are now 40/1, which raises the output common
+   mode to about 0.3 V and leaves the sinks saturated at the negative peak.
+
+Probes of nets that are ports
+   The start-up bench first probed v(xdut.xblocks.vg5), which does not exist,
+   because VG5 is a port of the block level and its net belongs to the macro
+   (xdut.vg5). The bench now builds the blocks itself and probes the nets where
+   they are defined.
+
+Offset measure on a two-node expression
+   ngspice's meas refuses v(outp,outn) in a control block. The offset bench
+   measures a vector made with let instead.
+
+Start-up of the input bias copy
+   VCMI, the separate copy of VCM that biases the input pins, settles in about
+   38 us after a 1 us ramp at tt, because it must charge the pins and their
+   20 pF of cable through 200 kohm. The bias currents and the output common mode
+   are not held up by it, which is the reason VCMI exists, so the start-up row
+   judges those and prints VCMI and the total supply current beside them.
