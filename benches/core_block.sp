@@ -47,18 +47,24 @@ cbufn bpn 0 50f
 
 * sense ties, opened into a CM loop break by alter
 * Closed, 1 ohm ties each sense node to its output. Open, the tie goes to
-* 1e15 ohm, 1 MH closes the DC path and 1 uF injects the common mode.
+* 1e15 ohm, 1 MH closes the DC path and 1 uF injects the common mode. The
+* 1 ohm in series with each inductor is needed for the operating point to
+* converge, because a gate-only node on an inductor branch stalls it.
 rbp1 bpp sbpp 1
 rbp2 bpn sbpn 1
-lbp1 bpp sbpp 1e6
-lbp2 bpn sbpn 1e6
+lbp1 bpp xbp1 1e6
+lbp2 bpn xbp2 1e6
+rsbp1 xbp1 sbpp 1
+rsbp2 xbp2 sbpn 1
 cbp1 sbpp ibp 1e-18
 cbp2 sbpn ibp 1e-18
 vibp ibp 0 dc 0 ac 0
 rlp1 lpp slpp 1
 rlp2 lpn slpn 1
-llp1 lpp slpp 1e6
-llp2 lpn slpn 1e6
+llp1 lpp xlp1 1e6
+llp2 lpn xlp2 1e6
+rslp1 xlp1 slpp 1
+rslp2 xlp2 slpn 1
 clp1 slpp ilp 1e-18
 clp2 slpn ilp 1e-18
 vilp ilp 0 dc 0 ac 0

@@ -37,11 +37,14 @@ vop oc outp dc 0 ac 0
 von oc outn dc 0 ac 0
 
 * second unit for the CMFB loop, broken at SENP and SENN together
+* The 1 ohm in series with each inductor lets the operating point converge.
 xcm vcm vcm cop con senp senn vcm vg5 vdd2 0 yarnel_ota
 cl1 cop 0 {cshare}
 cl2 con 0 {cshare}
-lbk1 cop senp 1e6
-lbk2 con senn 1e6
+lbk1 cop xbk1 1e6
+lbk2 con xbk2 1e6
+rbk1 xbk1 senp 1
+rbk2 xbk2 senn 1
 cbk1 senp inj 1u
 cbk2 senn inj 1u
 vinj inj 0 dc 0 ac 1

@@ -56,12 +56,12 @@ the macro's 200 kohm resistors. VCM is left to drive gates only, so the
 discharged transducer cannot pull it down at power-up. VBB is an nfet_01v8
 W=2 L=2 diode fed with 1.5 I_ref from the core.
 
-The start-up branch MSU1 and MSU2 lifts SU while the core is off. SU turns on
-MSU4, which pulls PB down into NB until MSU3 sees the core current and pulls
+The start-up branch MSTART1 and MSTART2 lifts SU while the core is off. SU turns on
+MSTART4, which pulls PB down into NB until MSTART3 sees the core current and pulls
 SU low again. SU also turns on MNC, which holds the DAC gate line low until
 the core runs. The line then charges up through its reference diode, which is
 much faster than slewing it down with 4 uA through about 25 pF of unit gates.
-The trickle through MSU1 and MSU2 is 0.3 uA.
+The trickle through MSTART1 and MSTART2 is 0.3 uA.
 
 Ports
 ~~~~~

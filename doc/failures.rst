@@ -33,3 +33,17 @@ Start-up of the input bias copy
    20 pF of cable through 200 kohm. The bias currents and the output common mode
    are not held up by it, which is the reason VCMI exists, so the start-up row
    judges those and prints VCMI and the total supply current beside them.
+
+Start-up circuit on at low temperature and high supply
+   With the codes held at -40 C and 1.98 V, f0 rose from 1.995 to 2.866 MHz at tt
+   (drift bench, schematic) and the supply current of the macro reached 634 uA at
+   ss. The start-up sense device MSTART3 (1/1) could not hold the start-up node
+   low against the trickle current once the core's NB gate voltage sat in weak
+   inversion at -40 C, so MSTART4 kept injecting into the core. MSTART3 is now
+   8/0.5, and the start-up node stays under 4 mV at tt and ss at -40 C and
+   1.98 V, where f0 moves by 0.8% from its value at 27 C and 1.8 V.
+
+Duplicate device names in the bias block
+   The generator named both the start-up devices and the DAC switches of the
+   unit group MSU1 to MSU4. ngspice accepted them only because their models
+   differ. The start-up devices are now MSTART1 to MSTART4.

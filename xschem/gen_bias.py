@@ -199,10 +199,10 @@ def bias_sheet():
     sheet.resistor("RB", "NR", "VSS", **R_B)
     sheet.pmos("MP1", "PB", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
     sheet.pmos("MP2", "NB", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
-    sheet.pmos("MSU1", "SU1", "VSS", "VDD", 0.5, 20)
-    sheet.pmos("MSU2", "SU", "VSS", "SU1", 0.5, 20)
-    sheet.nmos("MSU3", "SU", "NB", "VSS", 1, 1)
-    sheet.nmos("MSU4", "PB", "SU", "NB", 1, 1)
+    sheet.pmos("MSTART1", "SU1", "VSS", "VDD", 0.5, 20)
+    sheet.pmos("MSTART2", "SU", "VSS", "SU1", 0.5, 20)
+    sheet.nmos("MSTART3", "SU", "NB", "VSS", 8, 0.5)
+    sheet.nmos("MSTART4", "PB", "SU", "NB", 1, 1)
     for net, value in (("NB", "5f"), ("NR", "5f"), ("PB", "10f"),
                        ("SU", "2f"), ("SU1", "2f")):
         sheet.wire(f"C{net}", net, value)
