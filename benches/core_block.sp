@@ -29,17 +29,21 @@ xq1 dq vcm sq 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq5 sq vg5q 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
 bvgq vg5q 0 v = 0.9 + 0.5*tanh(2e9*i(vdq))
 
+* buffered VCM for the core, so gate charge kicked back in the start-up
+* cannot disturb the replicas
+evcm vcmb 0 vcm 0 1
+
 * input through 1 kohm, a short pulse for the transient
 * The pulse sits in its own source, because alter on an AC value also
 * clears a pulse on the same source and leaves its node undefined.
-vip inpa vcm dc 0 ac 0.5
-vin inna vcm dc 0 ac -0.5
+vip inpa vcmb dc 0 ac 0.5
+vin inna vcmb dc 0 ac -0.5
 vpp inps inpa dc 0 pulse(0 10m 15u 10n 10n 200n 1)
 vpn inns inna dc 0 pulse(0 -10m 15u 10n 10n 200n 1)
 rip inps inp 1k
 rin inns inn 1k
 
-xcore inp inn bpp bpn lpp lpn sbpp sbpn slpp slpn vcm vg5 vg5q vddc 0 yarnel_core
+xcore inp inn bpp bpn lpp lpn sbpp sbpn slpp slpn vcmb vg5 vg5q vddc 0 yarnel_core
 
 * output follower gates
 cbufp bpp 0 50f
@@ -70,7 +74,7 @@ clp2 slpn ilp 1e-18
 vilp ilp 0 dc 0 ac 0
 
 * known-answer bandpass: 1 uS into 1 Mohm, f0 2.000 MHz, Q 8.00, 0 dB peak
-grlc 0 rlc inps vcm 1u
+grlc 0 rlc inps vcmb 1u
 rrlc rlc 0 1meg
 lrlc rlc 0 9.947184m
 crlc rlc 0 0.6366198p
@@ -135,7 +139,7 @@ foreach pct 60 80 100
     echo "error: bandpass measure failed"
     quit 1
   end
-  let hr = v(rlc)/(v(inps)-v(vcm))
+  let hr = v(rlc)/(v(inps)-v(vcmb))
   let hrdb = db(hr)
   let rpk = -1000
   meas ac rpk max hrdb

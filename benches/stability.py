@@ -1,4 +1,4 @@
-"""Every feedback loop of the macro, opened one at a time, and a ring-down at the highest Q code."""
+"""Every feedback loop of the macro, opened one at a time, and a ring-down at the Q code of highest Q."""
 
 import math
 import pathlib
@@ -84,8 +84,8 @@ def main():
 
 
 def ringdown(folder, header, netlist, f0_code):
-    """Kick the filter at the highest Q code and check that it rings down."""
-    body = (f".param f0code={f0_code} qcode=31\n"
+    """Kick the filter at Q code 0, where its Q is highest, and check that it rings down."""
+    body = (f".param f0code={f0_code} qcode=0\n"
             "Vsup vsup 0 {vdd}\nRsup vsup vdd 1\n"
             "xdut inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel\n"
             "xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel_pins "
@@ -95,7 +95,7 @@ def ringdown(folder, header, netlist, f0_code):
             "Vkick kick 0 pulse(0 0.05 2u 2n 2n 250n 1)\n"
             ".control\ntran 2n 22u 0 2n\nlet vout = v(outp) - v(outn)\n"
             "wrdata ring.txt vout\n.endc")
-    print("ring-down at Q code 31", flush=True)
+    print("ring-down at Q code 0", flush=True)
     sim.run(folder, "ring", "yarnel ring-down", body, header, netlist)
     data = sim.table(pathlib.Path(folder) / "ring.txt", 1)
     time, vout = data[:, 0], data[:, 1]

@@ -22,7 +22,7 @@ JUDGED = SIGNALS[:6]
 def ramp(folder, header, netlist, name, rise):
     f0_reset, q_reset = sim.reset_codes()
     stop = rise + AFTER
-    step = min(rise / 50, 50e-9)
+    step = min(rise / 20, 1e-6)
     body = (f".param f0code={f0_reset} qcode={q_reset}\n"
             f"Vsup vsup 0 pwl(0 0 {rise:g} {{vdd}})\nRsup vsup vdd 1\n"
             "Vbias vdd vdd_bias 0\nVqdac vdd vdd_qdac 0\n"
