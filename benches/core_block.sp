@@ -19,19 +19,22 @@ vcore vddc 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 ib 0 vcm dc 0
 vsr sr 0 0.15
 xr1 vcm vcm sr 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr5 sr vg5 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-bvg vg5 0 v = 0.9 + 0.5*tanh(2e9*i(vsr))
+xr5 sr vg5r 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+bvg vg5r 0 v = 0.9 + 0.5*tanh(2e9*i(vsr))
 
 * ideal replica for VG5Q: an M1 copy on VCM carries I_Q over an M5 copy
 iq 0 dq dc 0
 vdq dq 0 0.9
 xq1 dq vcm sq 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq5 sq vg5q 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-bvgq vg5q 0 v = 0.9 + 0.5*tanh(2e9*i(vdq))
+xq5 sq vg5qr 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+bvgq vg5qr 0 v = 0.9 + 0.5*tanh(2e9*i(vdq))
 
-* buffered VCM for the core, so gate charge kicked back in the start-up
-* cannot disturb the replicas
-evcm vcmb 0 vcm 0 1
+* core bias from DC sources set to the replica voltages by alter
+* The servos stay off the core, because their gain makes the transient
+* timestep collapse.
+vbcm vcmb 0 dc 0.83
+vbg5 vg5 0 dc 0.97
+vbg5q vg5q 0 dc 0.9
 
 * input through 1 kohm, a short pulse for the transient
 * The pulse sits in its own source, because alter on an AC value also
@@ -99,6 +102,10 @@ foreach pct 60 80 100
   let iqk = $pct/100*$ih
   alter iq dc = $&iqk
   op
+  alter vbcm dc = $&v(vcm)
+  alter vbg5 dc = $&v(vg5r)
+  alter vbg5q dc = $&v(vg5qr)
+  op
   let vr_v = v(sr)
   let bp_cm = (v(bpp)+v(bpn))/2
   let lp_cm = (v(lpp)+v(lpn))/2
@@ -109,10 +116,11 @@ foreach pct 60 80 100
   echo vcm = $&v(vcm)
   echo vg5 = $&v(vg5)
   echo vg5q_$pct = $&v(vg5q)
+  let bias_err = abs(v(vcmb)-v(vcm)) + abs(v(vg5)-v(vg5r)) + abs(v(vg5q)-v(vg5qr))
   echo core_current_$pct = $&icore
   echo bp_cm_offset_$pct = $&bp_cm_off
   echo lp_cm_offset_$pct = $&lp_cm_off
-  if abs(vr_v - 0.15) > 1e-3 | abs(v(dq) - 0.9) > 1e-3
+  if abs(vr_v - 0.15) > 1e-3 | abs(v(dq) - 0.9) > 1e-3 | bias_err > 1e-4
     echo "error: a bias replica missed its operating point"
     quit 1
   end
@@ -162,6 +170,8 @@ echo ref_peak_db = $&rpk
 * loops and transient with GQ at 80% of a unit
 let iqk = 0.8*$ih
 alter iq dc = $&iqk
+op
+alter vbg5q dc = $&v(vg5qr)
 
 * common-mode loop at BP, every sense input there broken together
 alter vip ac 0

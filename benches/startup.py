@@ -33,6 +33,8 @@ def ramp(folder, header, netlist, name, rise):
             "xload outp outn yarnel_load\n"
             "* transducer with its capacitors discharged and no signal\n"
             "xtransducer inp inn inn yarnel_transducer\n"
+            "* KLU stalled on a timestep near 0.14 V during the 1 ms ramp; Sparse does not\n"
+            ".options sparse\n"
             ".control\n"
             f"tran {step:g} {stop:g} 0 {step:g} uic\n"
             "let ibias = i(vbias)\nlet iqdac = i(vqdac)\nlet isup = -i(vsup)\n"

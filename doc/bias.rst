@@ -313,3 +313,30 @@ slow). With X = 0.02 it is 4.7% (4.9% at slow), and with X = 0 it is 7.2%
 (7.8% at slow), against the specification's 5%. If the filter's losses are
 small, you need a larger N0Q (about 50 at X = 0) and a wider ratio
 I_uq / I_h to keep the range.
+
+In the macro
+------------
+
+The steps bench (``benches/steps.py``) sweeps every code of the whole macro,
+schematic, at each corner's own supply and temperature, with the other code at
+its reset value. f0 and Q are read from the AC response at the output.
+
+==================  ================  ================  ================
+Code                tt                slow              fast
+==================  ================  ================  ================
+f0 code 0           1.475 MHz         1.115 MHz         1.945 MHz
+f0 code 28          1.977 MHz         1.512 MHz         2.590 MHz
+f0 code 63          2.590 MHz         2.001 MHz         3.373 MHz
+Q code 0            15.19             16.67             14.13
+Q code 8            11.33             12.12             10.75
+Q code 16           8.97              9.39              8.63
+Q code 21           7.92              8.21              7.68
+Q code 24           7.40              7.62              7.20
+Q code 31           6.40              6.53              6.27
+Largest f0 step     1.22% (code 0)    1.28% (code 0)    1.20% (code 0)
+Largest Q step      3.95% (code 0)    4.30% (code 0)    3.74% (code 0)
+==================  ================  ================  ================
+
+The reset Q code is 21, the code nearest Q = 8 at typical with every loss of
+the filter included. The Q steps are under the specification's 5% because the
+filter's own losses dilute the steeper gQ law found at block level.

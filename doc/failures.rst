@@ -47,3 +47,17 @@ Duplicate device names in the bias block
    The generator named both the start-up devices and the DAC switches of the
    unit group MSU1 to MSU4. ngspice accepted them only because their models
    differ. The start-up devices are now MSTART1 to MSTART4.
+
+Planted CMFB fault and the stability bench
+   The planted fault (CMFB sense and reference gates swapped in yarnel_ota) was
+   first aimed at loop_stability. The stability bench then found loop gains that
+   start near 90 degrees, which is no negative-feedback loop, and refused to print
+   a margin, so signoff saw an error rather than a failed figure and did not count
+   the fault as caught. The bench is right to refuse. The fault is aimed at
+   function_tt instead, a single run at tt, where the latched common mode leaves
+   -1.1 dB of selectivity against 21.2 dB on the clean macro.
+
+Start-up with KLU
+   With the KLU solver, the 1 ms supply ramp stopped with a timestep too small
+   near 0.14 V of supply at every corner. The start-up bench selects the Sparse
+   solver for its own decks and takes 1 us steps during the slow ramp.
