@@ -269,7 +269,9 @@ meas tran cm_pp pp bpc from=30u to=40u
 meas tran bp_cm_end avg bpc from=38u to=40u
 meas tran lp_cm_end avg lpc from=38u to=40u
 let ring_ratio = ring_late/ring_early
-let cm_err = bp_cm_end - v(vcm)[length(v(vcm))-1]
+let vcm_end = -1
+meas tran vcm_end avg v(vcm) from=38u to=40u
+let cm_err = bp_cm_end - vcm_end
 echo ring_pp_16us = $&ring_early
 echo ring_pp_38us = $&ring_late
 echo ring_ratio = $&ring_ratio
@@ -277,7 +279,7 @@ echo bp_cm_pp_30_40us = $&cm_pp
 echo bp_cm_end = $&bp_cm_end
 echo lp_cm_end = $&lp_cm_end
 echo tran_cm_error = $&cm_err
-if ring_early <= 0 | ring_late < 0 | cm_pp < 0 | bp_cm_end < 0
+if ring_early <= 0 | ring_late < 0 | cm_pp < 0 | bp_cm_end < 0 | vcm_end < 0
   echo "error: transient measure failed"
   quit 1
 end

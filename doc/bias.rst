@@ -317,7 +317,8 @@ I_uq / I_h to keep the range.
 In the macro
 ------------
 
-The steps bench (``benches/steps.py``) sweeps every code of the whole macro,
+The steps bench (``benches/steps.py``, signoff run in a clean clone of commit
+25d192c) sweeps every code of the whole macro,
 schematic, at each corner's own supply and temperature, with the other code at
 its reset value. f0 and Q are read from the AC response at the output.
 
@@ -333,7 +334,7 @@ Q code 16           8.97              9.39              8.63
 Q code 21           7.92              8.21              7.68
 Q code 24           7.40              7.62              7.20
 Q code 31           6.40              6.53              6.27
-Largest f0 step     1.22% (code 0)    1.28% (code 0)    1.20% (code 0)
+Largest f0 step     1.22% (code 0)    1.28% (code 0)    1.37% (code 0)
 Largest Q step      3.95% (code 0)    4.30% (code 0)    3.74% (code 0)
 ==================  ================  ================  ================
 

@@ -39,7 +39,32 @@ only.
 The figures below are from one `signoff run signoff/yarnel.toml`, named in the
 table, on the schematic with junction areas and estimated wire loads. No
 figure comes from an extracted layout yet, because the core is not drawn.
-RESULTS_TABLE
+
+| Row | Specification | Worst figure | tt | slow | fast | From |
+|---|---|---|---|---|---|---|
+| function_tt | 18 dB or more at tt, reset codes | 21.19 dB | 21.19 | | | schematic |
+| function | 12 dB or more after trim | 20.56 dB | 21.46 | 20.56 | 21.07 | schematic |
+| f0_trimmed | 1.96 to 2.04 MHz | 2.0068 MHz | 1.9949 | 2.0025 | 2.0068 | schematic |
+| q_trimmed | 7.2 to 8.8 | 7.846 | 7.921 | 8.000 | 7.846 | schematic |
+| f0_drift | 10% or less | 3.83% | 3.32 | 2.87 | 3.83 | schematic |
+| offset | 30 mV or less, mean + 3 sigma | 11.0 mV | 10.4 | 11.0 | 10.1 | schematic, 30 seeds |
+| hd3 | -35 dBc or less | -59.1 dBc | -61.2 | -59.1 | -61.8 | schematic |
+| power | 500 uW or less at tt | 284 uW | 284 | | | schematic |
+| loop_stability | 45 degrees or more | 56.9 deg | 61.1 | 65.4 | 56.9 | schematic |
+| startup | 20 us or less | 14.6 us | 13.6 | 14.6 | 12.9 | schematic |
+| f0_step | 1.5% or less | 1.37% | 1.22 | 1.28 | 1.37 | schematic |
+| q_step | 5% or less | 4.30% | 3.95 | 4.30 | 3.74 | schematic |
+| model_f0 | 2% or less | not built | | | | |
+
+The run is `bash .ci/run` in a clean clone of commit 25d192c (SIGNOFF OPEN,
+22 minutes on 8 cores), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
+and C) and fast (ff, 1.98 V, 85 C, low R and C). The trim rows are taken at
+27 C and 1.8 V on each process corner, and f0_drift is the worst of the six
+supply and temperature points of each corner with the trimmed codes held. The
+stretch rows are met too: HD3 is -59.1 dBc against -42 dBc and the drift 3.83%
+against 5%. The power bench splits the 284 uW at tt into 93 uA for the core,
+35 uA for the buffer, 24 uA for the bias and 6 uA for the Q DAC. The planted
+fault is caught. model_f0 is open because the Verilog-A model is not built.
 
 Rows that are not met are listed with their best figure and reason in
 `signoff/pending`, which CI prints.
