@@ -60,5 +60,6 @@ node of the differential path is the source of M1, whose pole lies above 1 GHz.
 The gm of a half at 1.65 uA is below the 6.28 uS of the plan, so the f0 DAC
 carries about 6% more current than planned to reach 2.00 MHz (see the bias
 notes). In the whole macro the common-mode loop of each node, opened with every
-sense input of that node together, has 61 to 72 degrees of margin (stability
-bench, signoff run).
+sense input of that node together, has 57 to 73 degrees of margin (stability
+bench, signoff run in a clean clone of commit 25d192c), and the two servo
+loops have 87 degrees or more.
