@@ -254,6 +254,9 @@ alter vilp ac 0
 * start-up with the bias already up.
 alter vcore dc = 0
 alter @vcore[pwl] = [ 0 0 1e-6 $vdd_v ]
+* Loosen reltol for the transient only, because at -40 C the default
+* tolerance holds the step near 1 ps from the first nanoseconds on.
+option reltol=3e-3
 tran 5n 40u
 let bpd = v(bpp)-v(bpn)
 let bpc = (v(bpp)+v(bpn))/2
@@ -270,7 +273,7 @@ meas tran bp_cm_end avg bpc from=38u to=40u
 meas tran lp_cm_end avg lpc from=38u to=40u
 let ring_ratio = ring_late/ring_early
 let vcm_end = -1
-meas tran vcm_end avg v(vcm) from=38u to=40u
+meas tran vcm_end avg v(vcmb) from=38u to=40u
 let cm_err = bp_cm_end - vcm_end
 echo ring_pp_16us = $&ring_early
 echo ring_pp_38us = $&ring_late
