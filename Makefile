@@ -6,9 +6,9 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists main test pytest signoff clean
+.PHONY: all setup netlists lvs-netlists crossings main test pytest signoff clean
 
-all: netlists
+all: netlists lvs-netlists
 
 netlists: $(NETLISTS)
 
@@ -22,16 +22,37 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-main: netlists
+# LVS netlists: the unit without its estimated wire loads, and the core on it
+build/lvs/yarnel_ota.spice: xschem/yarnel_ota.sch xschem/yarnel_ota.sym
+	@mkdir -p build/lvs "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs $<
+	@grep -qi '^\.subckt yarnel_ota ' $@ || { echo "no .subckt yarnel_ota in $@"; rm -f $@; exit 1; }
+
+build/lvs/yarnel_core.spice: build/lvs/yarnel_ota.spice spice/yarnel_core.spice
+	cat $^ > $@
+
+lvs-netlists: build/lvs/yarnel_core.spice
+
+main: netlists lvs-netlists
 	$(PYTHON) benches/main.py
+
+# block benches at the crossings of the ranges, once, outside CI
+crossings: netlists lvs-netlists
+	$(PYTHON) benches/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/yarnel.toml
+# each configuration in turn, with its time; every one runs even when an earlier one fails
+CONFIGS = $(wildcard signoff/*.toml)
 
-test: netlists pytest signoff
+signoff: netlists lvs-netlists
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
+
+test: netlists lvs-netlists pytest signoff
 
 clean:
 	rm -rf build

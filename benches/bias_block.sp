@@ -40,15 +40,18 @@ Lbreak vg5 vg5r 1e12
 Cbreak vg5r vinj 1e-18
 Vinj vinj 0 dc 0 ac 1
 
-* loads: every M5 gate of the macro, the CMFB reference gates, the input
-* pins with the transducer, and the buffer sinks
+* loads: every M5 gate of the macro, the CMFB reference gates and the buffer
+* sinks, then the input pins as the macro has them, with the bias resistors,
+* 20 pF of cable to ground on each pin and the discharged transducer across them
 Cvg5 vg5 0 3p
 Cvcm vcm 0 0.5p
-Rinp vcmi inp 200k
-Rinn vcmi inn 200k
-Cinp inp 0 1n
-Cinn inn 0 1n
 Cvbb vbb 0 1p
+xrbp inp vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
+xrbn inn vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
+Cwire_vcmi vcmi 0 10f
+Ccable_p inp 0 20p
+Ccable_n inn 0 20p
+C0 inp inn 1n
 
 * Q DAC reference diode at the IQ pin
 Viq vdd iqd dc 0
@@ -59,21 +62,24 @@ xpiq iq iq iqd vdd sky130_fd_pr__pfet_01v8_lvt w=15.5 l=20 ad=4.5 as=4.5 pd=31.6
 Evcmp vcmp 0 vcm 0 1
 Evg5p vg5p 0 vg5 0 1
 
-* unit half as the filter sees it, drain held at VCM, for I_h. The probes are
-* 16 halves in parallel (mult=16) so that their own mismatch is that of the
-* average over G1 and G2, and the bench divides by 16.
+* unit half as the filter sees it, drain held at VCM, for I_h. Its pieces are
+* those of yarnel_ota (M1 as two W=1 L=1 in parallel, M5 as two W=0.6 L=2 in
+* series). The probes are 16 halves in parallel (mult=16) so that their own
+* mismatch is that of the average over G1 and G2, and the bench divides by 16.
 Edp dpx 0 vcm 0 1
 Vdp dpx dp dc 0
-xm1p dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
-xm5p sp vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm1p dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xm5pa sp vg5p sp2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm5pb sp2 vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
 
 * a second unit half with a test tone on its gate, for gm
 Egq gqx 0 vcmp 0 1
 Vgq gq gqx dc 0 ac 1
 Edq dqx 0 vcm 0 1
 Vdq dqx dq dc 0
-xm1q dq gq sq 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
-xm5q sq vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm1q dq gq sq 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xm5qa sq vg5p sq2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm5qb sq2 vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
 
 .control
 set noaskquit
@@ -91,7 +97,7 @@ let vbb = v(vbb)
 let v_iq = v(iq)
 let iq_ua = i(viq) * 1e6
 let i_h_ua = i(vdp) / 16 * 1e6
-let i_supply_ua = -i(vdd) * 1e6
+let i_supply_ua = (-i(vdd) - i(viq)) * 1e6
 let servo_error_mv = (v(xdut.sr) - v(xdut.vr)) * 1e3
 let vcmi_error_mv = (v(vcmi) - v(vcm)) * 1e3
 echo "i_ref_ua = $&i_ref_ua"
@@ -258,12 +264,13 @@ if pm_min > -1000
   echo "loop_pm_min_deg = $&pm_min"
 end
 
-* power up from zero with a fast and a slow supply ramp
+* Power up from zero with a fast and a slow supply ramp. The supply current
+* leaves out the IQ pin, which the Q DAC feeds.
 foreach ramp 1u 1m
   reset
   alterparam tramp = $ramp
   reset
-  save v(vdd) v(vcm) v(vg5) v(vbb) v(xdut.vr) i(vdp) i(viq)
+  save v(vdd) v(vcm) v(vg5) v(vbb) v(vcmi) v(inp) v(inn) v(xdut.vr) i(vdp) i(viq) i(vdd)
   if $ramp = 1u
     tran 5n 41u 0 10n uic
     let tend = 41u
@@ -278,8 +285,11 @@ foreach ramp 1u 1m
   let vcm_t = v(vcm)
   let vg5_t = v(vg5)
   let vr_t = v(xdut.vr)
+  let vcmi_t = v(vcmi)
+  let pins_t = (v(inp) + v(inn)) / 2
+  let supply_t = -i(vdd) - i(viq)
   let worst = 0
-  foreach signal ih_t iq_t vcm_t vg5_t vr_t
+  foreach signal ih_t iq_t vcm_t vg5_t vr_t vcmi_t pins_t supply_t
     meas tran final find $signal at=$&tend
     let band = abs($signal / final - 1) - 0.01
     meas tran settled when band=0 cross=last
@@ -293,7 +303,7 @@ foreach ramp 1u 1m
     end
   end
   echo "startup_settle_us_{$ramp} = $&worst"
-  wrdata startup_{$ramp}.dat ih_t vcm_t vg5_t
+  wrdata startup_{$ramp}.dat ih_t vcm_t vg5_t vcmi_t pins_t
 end
 .endc
 .end

@@ -1,7 +1,6 @@
 yarnel bursts at 1, 2 and 4 MHz through the transducer
 
 .include $ROOT/spice/yarnel_codes.spice
-.include $ROOT/spice/yarnel_core.spice
 .include $ROOT/spice/yarnel.spice
 .include $ROOT/spice/transducer.spice
 .include $ROOT/benches/fixture.spice

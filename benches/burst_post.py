@@ -6,11 +6,15 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from yarnel import benchlib  # noqa: E402
+from yarnel import benchlib, sim  # noqa: E402
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"checking the operating point in {folder / 'run.log'}", flush=True)
+    if not (folder / "run.log").exists():
+        raise sim.SimulationError(f"{folder / 'run.log'} was not written")
+    sim.check_log((folder / "run.log").read_text(errors="replace"))
     print(f"reading {folder / 'burst.txt'}", flush=True)
     result = benchlib.burst_selectivity(folder / "burst.txt")
     for frequency, gain in sorted(result["gains"].items()):

@@ -43,3 +43,20 @@ Rsn sn cn 50
 Ccp cp INP 10n
 Ccn cn INN 10n
 .ends yarnel_tester
+
+* Drive the trim pins through 1 kohm from nodes that the deck's own sources set, so that a
+* control loop can step the codes with alter and nothing is parsed again.
+.subckt yarnel_pin_drivers F0_5 F0_4 F0_3 F0_2 F0_1 F0_0 Q_4 Q_3 Q_2 Q_1 Q_0
++ D5 D4 D3 D2 D1 D0 E4 E3 E2 E1 E0
+Rf5 D5 F0_5 1k
+Rf4 D4 F0_4 1k
+Rf3 D3 F0_3 1k
+Rf2 D2 F0_2 1k
+Rf1 D1 F0_1 1k
+Rf0 D0 F0_0 1k
+Rq4 E4 Q_4 1k
+Rq3 E3 Q_3 1k
+Rq2 E2 Q_2 1k
+Rq1 E1 Q_1 1k
+Rq0 E0 Q_0 1k
+.ends yarnel_pin_drivers

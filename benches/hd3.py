@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from yarnel import benchlib, measure, sim, trim  # noqa: E402
 
 TARGET_PP = 0.200
-SETTLE_CYCLES = 40
+SETTLE_CYCLES = 24
 CYCLES = 16
 
 

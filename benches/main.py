@@ -1,4 +1,4 @@
-"""The macro at typical: its response at the reset codes and the burst selectivity."""
+"""The macro at typical, schematic: its response at the reset codes and the burst selectivity."""
 
 import pathlib
 import sys

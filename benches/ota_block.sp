@@ -80,8 +80,8 @@ let vcm_v = v(vcm)
 let vr_v = v(sr)
 let iunit = -i(vdd1)
 let cm_offset = (v(outp)+v(outn))/2 - v(vcm)
-let ratio_cmff = @m.xdut.xmfp1.msky130_fd_pr__nfet_01v8[id]/@m.xdut.xm1p.msky130_fd_pr__nfet_01v8[id]
-let ratio_cmfb = (@m.xdut.xmsp.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmrp.msky130_fd_pr__nfet_01v8[id])/@m.xdut.xm1p.msky130_fd_pr__nfet_01v8[id]
+let ratio_cmff = @m.xdut.xmfp1.msky130_fd_pr__nfet_01v8[id]/(@m.xdut.xm1pa.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm1pb.msky130_fd_pr__nfet_01v8[id])
+let ratio_cmfb = (@m.xdut.xmspa.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmspb.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmrpa.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xmrpb.msky130_fd_pr__nfet_01v8[id])/(@m.xdut.xm1pa.msky130_fd_pr__nfet_01v8[id]+@m.xdut.xm1pb.msky130_fd_pr__nfet_01v8[id])
 let load_v = v(vdd1) - v(outp) - 0.05
 let sat_load = @m.xdut.xml1p.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xml1p.msky130_fd_pr__pfet_01v8[vdsat]
 let sat_cas = @m.xdut.xmc1p.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xmc1p.msky130_fd_pr__pfet_01v8[vdsat]

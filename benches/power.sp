@@ -1,7 +1,6 @@
 yarnel supply power at the reset codes, and the current of each block
 
 .include $ROOT/spice/yarnel_codes.spice
-.include $ROOT/spice/yarnel_core.spice
 .include $ROOT/spice/yarnel.spice
 .include $ROOT/spice/transducer.spice
 .include $ROOT/benches/fixture.spice
@@ -10,7 +9,7 @@ yarnel supply power at the reset codes, and the current of each block
 .param f0code={f0_reset} qcode={q_reset}
 
 * one supply, split into a 0 V ammeter for each block
-Vsup vsup 0 {vdd}
+Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
 Vbias vdd vdd_bias 0
 Vqdac vdd vdd_qdac 0
@@ -24,9 +23,10 @@ xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel_pins f0code
 xload outp outn yarnel_load
 xtransducer inp inn inn yarnel_transducer
 
-* Start from no initial conditions and read the idle current from the transient.
+* Start from no initial conditions with a 1 us supply ramp, and read the idle current
+* from the transient once the start-up has settled.
 .control
-tran 20n 40u 0 20n uic
+tran 50n 40u 0 50n uic
 meas tran isup avg i(vsup) from=30u to=40u
 meas tran ibias avg i(vbias) from=30u to=40u
 meas tran iqdac avg i(vqdac) from=30u to=40u

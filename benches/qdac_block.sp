@@ -57,26 +57,32 @@ Evcmp vcmp 0 vcm 0 1
 Evg5p vg5p 0 vg5 0 1
 Evg5qp vg5qp 0 vg5q 0 1
 
-* damping unit half as the filter sees it, drain held at VCM, for I_Q
+* damping unit half as the filter sees it, drain held at VCM, for I_Q, built
+* from the pieces of yarnel_ota
 Edp dpx 0 vcm 0 1
 Vdp dpx dp dc 0
-xm1p dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5p sp vg5qp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm1pa dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1pb dp vcmp sp 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5pa sp vg5qp sp2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm5pb sp2 vg5qp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * a second damping half with a test tone on its gate, for gQ
 Egq gqx 0 vcmp 0 1
 Vgq gq gqx dc 0 ac 1
 Edq dqx 0 vcm 0 1
 Vdq dqx dq dc 0
-xm1q dq gq sq 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5q sq vg5qp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm1qa dq gq sq 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1qb dq gq sq 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5qa sq vg5qp sq2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xm5qb sq2 vg5qp 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * unit half of the f0 path, for the reference I_h, as 16 halves in parallel
 * (mult=16) so that its own mismatch is that of the average over G1 and G2
 Edh dhx 0 vcm 0 1
 Vdh dhx dh dc 0
-xm1h dh vcmp sh 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
-xm5h sh vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm1h dh vcmp sh 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+xm5ha sh vg5p sh2 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
+xm5hb sh2 vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 mult=16 m=16
 
 .control
 set noaskquit

@@ -1,6 +1,5 @@
-"""f0 over the 64 f0 codes and Q over the 32 Q codes, in one ngspice session."""
+"""f0 over the 64 f0 codes and Q over the 32 Q codes at f0 codes 63, reset and 0."""
 
-import math
 import pathlib
 import sys
 
@@ -11,60 +10,75 @@ from yarnel import benchlib, measure, sim  # noqa: E402
 F0_CODES = 64
 Q_CODES = 32
 
-
-def sweep(kind, codes, fixed):
-    """Control lines that step one code and write an AC curve for each."""
-    return f"""let code = 0
-while code < {codes}
-  alterparam {kind}code = $&code
-  alterparam {fixed}
-  reset
-  ac dec 200 0.8meg 6meg
-  let gain = mag(v(outp) - v(outn))
-  set fname = {kind}_{{$&code}}.txt
-  wrdata $fname gain
-  let code = code + 1
-end
-"""
-
-
-def curves(folder, kind, codes):
-    f0s, qs = [], []
-    for code in range(codes):
-        data = sim.table(pathlib.Path(folder) / f"{kind}_{code}.txt", 1)
-        f0, q = measure.f0_q_from_ac(data[:, 0], data[:, 1])
-        f0s.append(f0)
-        qs.append(q)
-    return f0s, qs
+# The f0 law of the unit block may miss the macro's f0 at a code end by this much, and its Q
+# step at Q code 0, where the Q steps are largest, may miss the macro's step by this much.
+F0_LAW_TOLERANCE_PCT = 1.0
+Q_STEP_TOLERANCE_PCT = 0.25
 
 
 def main():
     header, netlist, folder = sim.environment()
     f0_reset, q_reset = sim.reset_codes()
-    body = (benchlib.codes_line(f0_reset, q_reset) + benchlib.MACRO + benchlib.TESTER
-            + ".control\n" + sweep("f0", F0_CODES, f"qcode = {q_reset}")
-            + sweep("q", Q_CODES, f"f0code = {f0_reset}") + ".endc")
-    print(f"stepping {F0_CODES} f0 codes and {Q_CODES} Q codes", flush=True)
-    sim.run(folder, "steps", "yarnel code steps", body, header, netlist)
+    q_at = (63, f0_reset, 0)
 
-    f0s, _ = curves(folder, "f0", F0_CODES)
-    _, qs = curves(folder, "q", Q_CODES)
-    f0_step, f0_where = measure.largest_step_pct(f0s)
-    q_step, q_where = measure.largest_step_pct(qs)
-    for code, f0 in enumerate(f0s):
-        print(f"  f0 code {code:2d}: {f0 / 1e6:.4f} MHz")
-    for code, q in enumerate(qs):
-        print(f"  Q code {code:2d}: {q:.3f}")
-    print(f"f0_code0_mhz = {f0s[0] / 1e6:.4f}")
-    print(f"f0_code63_mhz = {f0s[-1] / 1e6:.4f}")
-    print(f"f0_span = {f0s[-1] / f0s[0]:.4f}")
-    print(f"f0_alpha_code0 = {math.log(f0s[1] / f0s[0]) / math.log(1 + 1 / benchlib.DESIGN['n0']):.3f}")
-    print(f"q_code0 = {qs[0]:.3f}")
-    print(f"q_code31 = {qs[-1]:.3f}")
+    # The unit block and the macro run apart: in one circuit every operating point of the
+    # unit block also solves the powered-down macro, which needs gmin stepping each time.
+    points = [(code, q_reset) for code in range(F0_CODES)]
+    points += [(f0_code, code) for f0_code in q_at for code in range(Q_CODES)]
+    g, damping = benchlib.unit_block(folder, header, netlist, points)
+    anchor_points = [(f0_reset, q_reset), (0, q_reset), (63, q_reset), (f0_reset, 0), (f0_reset, 1)]
+    anchor = benchlib.anchors(folder, header, netlist, anchor_points)
+
+    # f0 of every code, scaled from the macro at the reset code
+    f0 = [value * anchor[0][0] / g[f0_reset] for value in g[:F0_CODES]]
+    f0_step, f0_where = measure.largest_step_pct(f0)
+    law_f0 = [(f0[0] / anchor[1][0] - 1) * 100, (f0[63] / anchor[2][0] - 1) * 100]
+    for code in range(F0_CODES):
+        print(f"  f0 code {code:2d}: {f0[code] / 1e6:.4f} MHz")
+    print(f"f0_code0_mhz = {f0[0] / 1e6:.5f}")
+    print(f"f0_code63_mhz = {f0[63] / 1e6:.5f}")
+    print(f"f0_span = {f0[63] / f0[0]:.4f}")
+    print(f"f0_below_reset_mhz = {f0[f0_reset - 1] / 1e6:.5f}")
+    print(f"f0_reset_mhz = {anchor[0][0] / 1e6:.5f}")
+    print(f"f0_above_reset_mhz = {f0[f0_reset + 1] / 1e6:.5f}")
+    print(f"f0_law_error_code0_pct = {law_f0[0]:.3f}")
+    print(f"f0_law_error_code63_pct = {law_f0[1]:.3f}")
+
+    # Q of every Q code: the macro's Q at the reset Q code, and the change of damping
+    # against the eight integrator units of the first integrator
+    q_steps = {}
+    q_tables = {}
+    anchors_at = {63: anchor[2][1], f0_reset: anchor[0][1], 0: anchor[1][1]}
+    for segment, f0_code in enumerate(q_at):
+        part = damping[F0_CODES + Q_CODES * segment:F0_CODES + Q_CODES * (segment + 1)]
+        q = measure.q_from_damping(anchors_at[f0_code], part, q_reset, 8 * g[f0_code])
+        q_tables[f0_code] = q
+        q_steps[f0_code] = measure.largest_step_pct(q)
+        name = "reset" if f0_code == f0_reset else f"code{f0_code}"
+        print(f"q_step_f0{name}_pct = {q_steps[f0_code][0]:.4f}")
+        print(f"q_step_f0{name}_code = {q_steps[f0_code][1]}")
+    for code in range(Q_CODES):
+        print(f"  Q code {code:2d}: " + "  ".join(f"{q_tables[f0_code][code]:.3f}" for f0_code in q_at))
+    law_step = abs(q_tables[f0_reset][1] / q_tables[f0_reset][0] - 1) * 100
+    macro_step = abs(anchor[4][1] / anchor[3][1] - 1) * 100
+    print(f"q_code0 = {q_tables[f0_reset][0]:.4f}")
+    print(f"q_code31 = {q_tables[f0_reset][31]:.4f}")
+    print(f"q_macro_code0 = {anchor[3][1]:.4f}")
+    print(f"q_macro_code1 = {anchor[4][1]:.4f}")
+    print(f"q_step_code0_law_pct = {law_step:.4f}")
+    print(f"q_step_code0_macro_pct = {macro_step:.4f}")
+
+    # judge the laws before their steps count
+    if max(abs(error) for error in law_f0) > F0_LAW_TOLERANCE_PCT:
+        print(f"the f0 law misses the macro by more than {F0_LAW_TOLERANCE_PCT}% at a code end", file=sys.stderr)
+        return 1
+    if abs(law_step - macro_step) > Q_STEP_TOLERANCE_PCT:
+        print(f"the Q law's step at Q code 0 misses the macro's by more than {Q_STEP_TOLERANCE_PCT} points",
+              file=sys.stderr)
+        return 1
     print(f"f0_step_code = {f0_where}")
-    print(f"q_step_code = {q_where}")
     print(f"f0_step_pct = {f0_step:.4f}")
-    print(f"q_step_pct = {q_step:.4f}")
+    print(f"q_step_pct = {max(step for step, _ in q_steps.values()):.4f}")
     return 0
 
 

@@ -3,10 +3,10 @@ Bias, f0 DAC and Q DAC
 
 Two leaf cells bias every transconductor of yarnel. ``yarnel_bias`` holds a
 constant-gm core with its start-up circuit, the 6-bit f0 DAC, the replica servo
-that makes VG5 and VCM, the separate input bias VCMI, the Q DAC reference
-current IQ and the buffer sink bias VBB. ``yarnel_qdac`` takes IQ and sets the
-current of the damping unit GQ through a 5-bit DAC and a replica of its own,
-which makes VG5Q.
+that makes VG5 and VCM, the input pin bias VCMI, the Q DAC reference current IQ
+and the buffer sink bias VBB. ``yarnel_qdac`` takes IQ and sets the current of
+the damping unit GQ through a 5-bit DAC and a replica of its own, which makes
+VG5Q.
 
 Both schematics are written by ``xschem/gen_bias.py``. Change the settings at
 the top of the script and run it again rather than editing the schematics::
@@ -14,13 +14,38 @@ the top of the script and run it again rather than editing the schematics::
     python3 xschem/gen_bias.py
     make netlists
 
-The benches ``benches/bias_block.sp`` and ``benches/qdac_block.sp`` are plain
-ngspice decks. They include the netlists from ``build/xschem`` and the kit at
-typical. For another corner you change the ``.lib`` section (``ss`` or ``ff``),
-add ``continuous/parameters_res_high.spice`` and
-``continuous/parameters_cap_high.spice`` (``_low`` at fast) from the same kit
-folder after it, and set ``.param vdd`` and ``.temp``. The mismatch runs use
-the ``tt_mm`` section with ``.option seed`` from 1 to 30.
+Three plain ngspice testbenches in ``benches`` exercise the cells on the
+schematic netlists in ``build/xschem``:
+
+===================  =====================================================
+Testbench            What it runs
+===================  =====================================================
+``bias_block.sp``    operating point, every f0 code, the VG5 loop at codes
+                     0, 28 and 63, start-up from a 1 us and a 1 ms ramp
+                     with the input pins as the macro has them
+``qdac_block.sp``    the Q DAC fed from ``yarnel_bias``, every Q code, the
+                     VG5Q loop, start-up
+``dac_block.sp``     one mismatch sample: the f0 and Q steps at every carry,
+                     the unit gm at codes 0, 28 and 63
+===================  =====================================================
+
+The decks run at typical. For the slow corner you change the ``.lib`` section
+to ``ss``, include ``continuous/parameters_res_high.spice`` and
+``continuous/parameters_cap_high.spice`` from the same kit folder after it, and
+set ``.param vdd=1.62`` and ``.temp -40``. The fast corner uses ``ff``, the
+``_low`` files, 1.98 V and 85 C. ``dac_block.sp`` uses ``tt_mm``, and for the
+slow and fast processes at 27 C and 1.8 V you use ``ss_mm`` or ``ff_mm`` with
+the same resistor and capacitor files. Run it once for each seed, for example::
+
+    cd benches
+    for seed in $(seq 1 30); do
+      sed -e "s|^\.include \.\./|.include $PWD/../|" \
+          -e "s/^\.option seed=1$/.option seed=$seed/" dac_block.sp > /tmp/dac_$seed.sp
+      ngspice -b /tmp/dac_$seed.sp > /tmp/dac_$seed.log
+    done
+
+A seed takes about 40 s, ``bias_block.sp`` about 2.5 minutes and
+``qdac_block.sp`` about 2 minutes.
 
 yarnel_bias
 -----------
@@ -35,33 +60,50 @@ core current is close to proportional to absolute temperature over R_B and the
 unit gm tracks 1/R_B. A copy of I_ref in R_x (a res_high_po like R_B) gives
 V_R = 0.151 V.
 
-The DAC reference MND sinks 4 I_ref from a diode of 84 unit sources. Every
+The DAC reference MND sinks 4 I_ref from a diode of 77 unit sources. Every
 unit source of the DAC shares that gate, so a unit carries
-4 I_ref / 84 = 48 nA. The 98 fixed units and bit b (2^b units) drive VCM when
+4 I_ref / 77 = 52 nA. The 94 fixed units and bit b (2^b units) drive VCM when
 their bit is set and VSS otherwise. VCM is the gate and drain of three
-replicas of a unit half (M1 over its triode M5), which therefore carry
-I_h = I_u (N0 + code) each, with I_u = 15.9 nA and N0 = 98.
+replicas of a unit half, which therefore carry I_h = I_u (N0 + code) each, with
+I_u = 17.3 nA and N0 = 94.
+
+Every replica is built from the pieces of the unit half in ``yarnel_ota``: M1
+as two W=1 L=1 devices in parallel over M5 as two W=0.6 L=2 devices in series.
+The settings ``UNIT_M1`` and ``UNIT_M5`` hold these pieces. They must follow
+the unit, because a replica of another geometry carries a different current at
+the same VG5 (a single W=2 L=1 device over a single W=0.6 L=4 device carries 4%
+more than the pieces at tt and 8% more at slow).
 
 The servo amplifier compares the replica source SR with V_R and drives VG5.
-It is a current-mirror OTA with a PMOS input pair, because both inputs sit
-near 0.15 V while VG5 sits near 1 V. A 2 pF
-cap_mim_m3_1 at VG5 sets its crossing below the mirror poles. VG5R is the gate
-of the replica M5 and is tied to VG5 by the macro.
+It is a current-mirror OTA with a PMOS input pair, because both inputs sit near
+0.15 V while VG5 sits near 1 V. A 2 pF cap_mim_m3_1 at VG5 sets its crossing
+below the mirror poles. VG5R is the gate of the replica M5 and is tied to VG5
+by the macro.
+
+At power-up the DAC drives VCM to the supply while VG5 is still low, because
+the servo slews VG5 with its tail current alone. MBOOST, an nfet_01v8 with its
+drain on VDD, its gate on VCM and its source on VG5, then pulls VG5 up to one
+threshold below VCM. Once the loop has settled, VCM sits 0.08 V (slow, code 0)
+to 0.47 V (fast, code 63) below VG5, so MBOOST is off. Its gate is on VCM and its source on VG5, so the
+stability testbench opens it together with the servo at VG5R.
 
 A copy of one unit half with its gates on VCM and VG5 sinks IQ from the Q DAC,
 so IQ follows the f0 code and a change of the f0 code leaves the ratio I_Q/I_h
-unchanged. A second copy feeds a PMOS mirror, which sources I_h into a diode
-replica of its own. That diode is VCMI, and it biases the input pins through
-the macro's 200 kohm resistors. VCM is left to drive gates only, so the
-discharged transducer cannot pull it down at power-up. VBB is an nfet_01v8
-W=2 L=2 diode fed with 1.5 I_ref from the core.
+unchanged. A second copy feeds the PMOS mirror MPV1 and MPV2, which sources I_h
+into the low-threshold diode MFR over a diode replica SZ of its own. SZ sits at
+VCM, and VF one V_GS above it. The follower MF, a copy of MFR, drives VCMI from
+VF and idles on a replica sink of I_h, so VCMI sits at SZ. When the pins are
+low at power-up, MF sources tens of microamperes into the pin and cable
+capacitance. VCMI biases the input pins through the macro's resistors. VCM is
+left to drive gates only, so the discharged transducer cannot pull it down.
+VBB is an nfet_01v8 W=2 L=2 diode fed with 1.5 I_ref from the core.
 
-The start-up branch MSTART1 and MSTART2 lifts SU while the core is off. SU turns on
-MSTART4, which pulls PB down into NB until MSTART3 sees the core current and pulls
-SU low again. SU also turns on MNC, which holds the DAC gate line low until
-the core runs. The line then charges up through its reference diode, which is
-much faster than slewing it down with 4 uA through about 25 pF of unit gates.
-The trickle through MSTART1 and MSTART2 is 0.3 uA.
+The start-up branch MSTART1 and MSTART2 lifts SU while the core is off. SU turns
+on MSTART4, which pulls PB down into NB until MSTART3 sees the core current and
+pulls SU low again. SU also turns on MNC, which holds the DAC gate line low
+until the core runs. The line then charges up through its reference diode,
+which is much faster than slewing it down with 4 uA through about 25 pF of unit
+gates. The trickle through MSTART1 and MSTART2 is 0.3 uA.
 
 Ports
 ~~~~~
@@ -76,7 +118,7 @@ F0_2    in    f0 code
 F0_1    in    f0 code
 F0_0    in    f0 code, LSB
 VCM     out   filter common mode, gate and drain of the replicas
-VCMI    out   separate copy of VCM for the input pin resistors
+VCMI    out   input pin bias, a follower copy of VCM
 VG5     out   servo output, drives every M5 gate of the macro
 VG5R    in    gate of the replica M5, tied to VG5 by the macro
 IQ      in    sinks I_h from the Q DAC diode
@@ -91,129 +133,189 @@ Sizes
 =====================  ===============================================  ==============================================
 Devices                Size                                             Reason
 =====================  ===============================================  ==============================================
-MN1, MN2, MND          nfet_01v8 W=8 L=16, MN2 and MND with mult=4      moderate inversion and 128 um2 a device, for
-                                                                        an estimated 0.5% mismatch of the core and
-                                                                        of the DAC reference
+MN1, MN2, MND          nfet_01v8 W=8 L=16, MN2 and MND with mult=4      moderate inversion and 128 um2 a device
 RB                     res_high_po W=1 L=202 (about 66 kohm)            sets I_ref = 1.00 uA at typical
 RX                     res_high_po W=1 L=460 (about 150 kohm)           V_R = 0.15 V from one I_ref
 MP1, MP2, MPR          pfet_01v8_lvt W=4 L=20                           strong inversion, because the regular pfet
                                                                         leaves no headroom at 1.62 V and -40 C
-MPB, MPT               pfet_01v8_lvt W=6 and W=8, L=20                  1.5 I_ref to VBB, 2 I_ref to the servo tail
+MPB, MPT               pfet_01v8_lvt W=3 and W=4, L=10                  1.5 I_ref to VBB, 2 I_ref to the servo tail.
+                                                                        Half the length of the core mirror keeps the
+                                                                        gate capacitance on PB small
 MA1, MA2               pfet_01v8 W=60 L=3, wells on the tail            0.6 mV pair offset against V_R = 0.15 V
 MA3 to MA6             nfet_01v8 W=4 L=20                               mirror mismatch small against the pair's gm
 MA7, MA8               pfet_01v8 W=4 L=10                               output pull-up
 CG5                    cap_mim_m3_1 32 x 32 um                          phase margin of the servo
-F0 DAC unit            two pfet_01v8 W=0.5 L=20 in series               20 um2 in moderate inversion for a unit sigma
-                                                                        under 1% (0.8% measured)
+MBOOST                 nfet_01v8 W=1 L=0.5                              tens of microamperes into VG5 at power-up
+F0 DAC unit            two pfet_01v8 W=0.5 L=20 in series               20 um2 in strong inversion for a unit sigma
+                                                                        under 1%
 DAC switches           pfet_01v8_lvt W=1 L=0.5                          on with the gate at VSS at every corner
-Replicas               nfet_01v8 W=2 L=1 on nfet_01v8 W=0.6 L=4         copies of the unit half, three of them for
-                                                                        matching
+Replicas               unit half pieces, see Operation                  three for VCM, one each for IQ, PV, SZ and the
+                                                                        VCMI sink
+MPV1, MPV2             pfet_01v8_lvt W=8 L=4, mult=3                    weak inversion, so that MPV2 stays saturated
+                                                                        with VF at 1.47 V and VDD at 1.62 V
+MFR, MF                nfet_01v8_lvt W=16 L=4                           weak inversion at I_h, and little DIBL between
+                                                                        the diode and the follower
 =====================  ===============================================  ==============================================
 
 The DAC settings are ``N0``, ``REPLICAS``, ``DAC_DIODE_UNITS`` and
-``DAC_REFERENCE`` in the script. ``DAC_DIODE_UNITS`` moves the whole range, so
-it is the setting that centres the reset code once the filter's f0 is known.
+``DAC_REFERENCE`` in the script. ``DAC_DIODE_UNITS`` moves the whole range, and
+``N0`` sets the step at code 0 against the span.
 
-The block figures below were measured with 89 diode units. In the whole macro at
-typical the filter came out at 2.00 MHz only at code 36 with 89 units (trim bench,
-schematic), because the unit's gm at a given current is lower than the 6.28 uS
-aimed at here. The diode was cut to 84 units, which raises every unit current by
-6% and brings 2.00 MHz back near code 28, so that the span keeps its margin at the
-slow corner.
+Choice of N0, the diode and the reset code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Choice of N0 and the reset code
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The range must reach 1.96 MHz at code 63 on a slow part and stay at 2.04 MHz or
+less at code 0 on a fast part, both at 27 C and 1.8 V, at three sigma of the
+mismatch run, on the extracted core. The spread at three sigma is 4.2% at code
+63 on ss and 4.8% at code 0 on ff, so the range is placed between the two ends,
+and it is made as wide as the largest step allows. N0 = 94 widens the span by
+1.6% against N0 = 98, and the largest f0 step at code 0 is then 1.34% at typical
+and 1.41% at mean + 3 sigma (below).
 
-The exponent alpha = d ln gm / d ln I of a unit half under the servo was
-measured over the codes. It is 1.28 at code 0, 1.19 at the reset code and
-1.12 at code 62 at typical, and 1.35, 1.24 and 1.17 at slow. Because the step
-is alpha / (N0 + code), the slow corner at code 0 sets N0. N0 = 98 keeps that
-step at 1.38% and still gives an f0 span of 1.81 at typical. N0 = 86, which
-assumes alpha = 1.2 everywhere, would give about 1.6% at slow (estimated from
-the measured gm against current).
+The drawn core adds about 280 fF of wiring to each node side, which lowers f0 by
+about 6% from the schematic. With 79 diode units the DAC benches on the
+extracted core (``benches/dac.py``, two mismatch samples at 27 C and 1.8 V) read
+2.02 and 2.04 MHz at code 63 on ss and 1.86 MHz at code 0 on ff, which leaves
+too little at the slow end. The diode is 77 units, which raises every unit
+current by 2.6% and f0 by about 3.3%. The rows reach_top and reach_bottom of the
+sign-off run judge both ends over 30 samples. Each diode unit moves f0 by about
+1.4%.
 
-The reset code is the code nearest 6.28 uS per unit half at typical, which is
-2.00 MHz with 4.0 pF and eight units. That is code 28 (6.262 uS, 1.994 MHz).
-Code 29 gives 6.321 uS (2.013 MHz). The gm at 27 C and 1.8 V, divided by the
-kit's MIM corner factor for a 2000 um2 capacitor (1.120 high, 0.886 low),
-gives the coverage:
-
-==================  =========================  ========================  ======
-Corner at 27 C      Code                       f0 / 2.00 MHz             Margin
-==================  =========================  ========================  ======
-ss, R and C high    63                         1.045                     4.5%
-ff, R and C low     0                          0.966                     3.4%
-==================  =========================  ========================  ======
+The reset code is the code nearest 2.00 MHz at typical on the extracted core.
+The steps bench gives 1.998 MHz at code 28, against 1.979 MHz at 27 and 2.017 MHz
+at 29, so the reset code is 28.
 
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-All figures come from ``benches/bias_block.sp`` on the schematic netlist.
-Typical is tt, 1.8 V, 27 C, slow is ss, 1.62 V, -40 C with R and C high, and
-fast is ff, 1.98 V, 85 C with R and C low.
+All figures come from ``bias_block.sp`` on the schematic netlist, at the reset
+code 28, with the diode at 79 units. The 77 units of the final cell raise every
+DAC current by 2.6%. Typical is tt, 1.8 V, 27 C, slow is ss, 1.62 V, -40 C with R and C
+high, and fast is ff, 1.98 V, 85 C with R and C low.
 
 ===============================  =======  =======  =======  ===============================
 Figure                           tt       slow     fast     Unit and note
 ===============================  =======  =======  =======  ===============================
 I_ref                            1.004    0.710    1.402    uA
 V_R                              0.151    0.117    0.188    V
-VCM                              0.840    0.841    0.858    V, reset code
-VCMI                             0.844    0.840    0.867    V
-VCMI - VCM                       4.2      -0.6     8.9      mV
-VG5                              1.021    0.960    1.110    V
-VBB                              0.664    0.703    0.640    V
-IQ                               1.891    1.306    2.672    uA, pin at the Q DAC diode
-I_h at the reset code            1.891    1.314    2.663    uA
-Supply current                   25.7     17.9     36.3     uA (budget 30 at typical)
-Servo error SR - V_R             0.82     1.29     0.56     mV
-I_h at code 0                    1.469    1.021    2.069    uA
-I_h at code 63                   2.418    1.680    3.405    uA
-Largest I_h step                 1.023    1.024    1.023    percent, at code 0
-Largest f0 step (gm)             1.312    1.382    1.276    percent, at code 0
-f0 step from 1.3 x I_h step      1.330    1.331    1.330    percent
-Smallest f0 step                 0.70     0.73     0.69     percent, at code 62
-f0 span, code 63 / code 0        1.811    1.863    1.785
-I_h step 31 to 32                0.774    0.769    0.776    percent
-Loop DC gain, code 0             53.3     54.2     53.1     dB
-Loop crossing, code 0            364      378      397      kHz
-Phase margin, code 0             58.9     53.9     59.4     degrees
-Phase margin, code 28            68.8     65.2     69.4     degrees
-Phase margin, code 63            75.4     72.8     76.0     degrees
-Start-up, 1 us ramp              6.5      9.3      8.3      us to 1% after the ramp
-Start-up, 1 ms ramp              0        0        0        us, settled before the ramp ends
+VCM                              0.851    0.858    0.861    V
+VCMI - VCM                       0.2      -19.4    9.4      mV
+VG5                              1.069    0.992    1.172    V
+VBB                              0.666    0.704    0.643    V
+IQ                               2.061    1.420    2.916    uA, pin at the Q DAC diode
+I_h                              2.068    1.436    2.914    uA
+Supply current                   27.0     18.5     38.3     uA, without IQ (budget 30 at typical)
+Servo error SR - V_R             0.90     1.34     0.65     mV
+I_h at code 0                    1.591    1.105    2.242    uA
+I_h at code 63                   2.665    1.851    3.757    uA
+Largest f0 step (gm)             1.34     1.41     1.31     percent, at code 0
+Smallest f0 step                 0.70     0.74     0.69     percent, at code 62
+f0 span, code 63 / code 0        1.826    1.878    1.801
+alpha at code 0                  1.26     1.32     1.23
+alpha at code 28                 1.16     1.22     1.13
+alpha at code 62                 1.09     1.14     1.07
+Loop DC gain, code 0             52.4     53.4     52.1     dB
+Loop crossing, code 0            334      352      364      kHz
+Phase margin, code 0             62.2     57.3     62.6     degrees
+Phase margin, code 28            71.5     68.1     72.0     degrees
+Phase margin, code 63            77.5     75.0     78.1     degrees
 ===============================  =======  =======  =======  ===============================
 
-The f0 step is the step of gm of a unit half, which sets f0 directly because
-every transconductor of the filter follows it. The start-up time is the latest
-of I_h, IQ, VCM, VG5 and V_R, each within 1% of its final value. At 27 C the
-ss and ff corners give a largest f0 step of 1.309% and 1.307% and spans of
-1.810 and 1.806.
+The f0 step is the step of the unit gm, which sets f0 directly because every
+transconductor of the filter follows it. alpha is d ln gm / d ln I_h.
 
-With the reset code held, the unit gm moves by -1.3% at 1.62 V and +1.1% at
-1.98 V (tt, 27 C), and by -2.6% at -40 C and -0.3% at 85 C (tt, 1.8 V).
+The VCMI offset at slow comes from MPV2, which has 0.15 V across it against
+0.72 V across its diode MPV1, so that SZ carries a little less than I_h.
+Gin's input devices then carry about 6% less than the other units at slow,
+which moves the gain of the filter and neither f0 nor Q.
+
+Start-up
+~~~~~~~~
+
+``bias_block.sp`` loads the input pins with the macro's two resistors, 20 pF
+from each pin to ground and 1 nF across the pins, all discharged. The time is
+that after the end of the ramp until the signal stays within 1% of its final
+value. The pins are judged by their common mode, and the supply current leaves
+out IQ.
+
+=====================  =======  =======  =======  =======
+Signal, 1 us ramp      tt       slow     fast     unit
+=====================  =======  =======  =======  =======
+I_h and IQ             8.7      11.0     8.8      us
+VCM                    5.2      6.4      5.0      us
+VG5                    8.0      9.2      8.4      us
+V_R                    6.3      8.5      6.9      us
+VCMI                   8.2      8.8      7.8      us
+Input pins             9.2      9.8      8.8      us
+Supply current         8.2      7.7      6.8      us
+=====================  =======  =======  =======  =======
+
+Every signal has settled before the end of a 1 ms ramp. In the whole macro
+(start-up testbench of the macro, schematic) the latest signal settles 10.6 us
+(tt), 11.3 us (slow), 10.9 us (fast) and 8.1 us (ss, -40 C, 1.98 V) after a
+1 us ramp, and VCMI, the pins and the supply current settle within 9.6 us at
+all four.
+
+The start-up time of the pins scales with the cable capacitance that they
+carry. Through a production tester's 10 nF coupling capacitors the pins charge
+with a time constant of 0.36 ms, so they settle in about 1.7 ms.
 
 Mismatch
 ~~~~~~~~
 
-The same deck was run at ``tt_mm`` with seeds 1 to 30. The steps at the carries,
-in percent of I_h and of the unit gm, are below. A unit current sigma of 0.8%
-follows from them (0.9% from the 3 to 4 step, 0.6% from the 31 to 32 step).
+``dac_block.sp`` was run with seeds 1 to 30 at 27 C and 1.8 V on tt, ss and ff.
+The f0 step is the step of the unit gm between the codes named. The Q step is
+the step of the damping unit's gQ diluted by the filter's loss,
+(b(c+1) - b(c)) / (b(c) + X), with b = gQ / g, g the gm of eight unit halves
+at the f0 reset code and X = gL / g = 0.03. The filter's losses on the
+schematic give X = 0.030 to 0.033, and a smaller X gives a larger Q step.
 
-==================  ==========  ==========  ===============  ===============
-Step (%)            I_h mean    I_h sigma   f0 mean + 3 sd   f0 mean - 3 sd
-==================  ==========  ==========  ===============  ===============
-3 to 4              0.997       0.024       1.367            1.170
-7 to 8              0.948       0.024       1.280            1.102
-15 to 16            0.895       0.036       1.240            0.957
-31 to 32            0.778       0.037       1.051            0.787
-largest             1.029       0.010       1.386            1.253
-==================  ==========  ==========  ===============  ===============
+=====================  ==========================  ==========================  ==========================
+Step (%)               tt: mean, sigma, m + 3 sd   ss: mean, sigma, m + 3 sd   ff: mean, sigma, m + 3 sd
+=====================  ==========================  ==========================  ==========================
+f0, code 0 to 1        1.346  0.022  1.412         1.341  0.023  1.410         1.343  0.021  1.404
+f0, code 1 to 2        1.329  0.024  1.399         1.324  0.024  1.397         1.325  0.022  1.392
+f0, code 3 to 4        1.292  0.033  1.392         1.288  0.034  1.389         1.289  0.032  1.385
+f0, code 7 to 8        1.225  0.041  1.347         1.221  0.041  1.344         1.222  0.039  1.339
+f0, code 15 to 16      1.112  0.049  1.260         1.108  0.049  1.255         1.110  0.048  1.253
+f0, code 31 to 32      0.931  0.063  1.119         0.926  0.063  1.114         0.931  0.060  1.112
+Q, code 0 to 1         4.071  0.166  4.569         4.035  0.172  4.553         4.076  0.156  4.544
+Q, code 1 to 2         3.989  0.170  4.500         3.960  0.179  4.498         3.986  0.158  4.459
+Q, code 3 to 4         3.759  0.197  4.349         3.735  0.214  4.378         3.751  0.176  4.278
+Q, code 7 to 8         3.376  0.234  4.076         3.363  0.259  4.140         3.358  0.204  3.969
+Q, code 15 to 16       2.721  0.214  3.362         2.716  0.241  3.439         2.703  0.183  3.252
+=====================  ==========================  ==========================  ==========================
 
-The unit gm at the reset code has a sigma of 1.42% over the same runs. This
-is the spread of f0 before trim that the bias adds. It comes from the servo
-offset, the three replicas and the core and DAC reference mirrors. At three
-sigma it is larger than the coverage margin at the fast corner, so a part at
-that corner and that mismatch cannot be trimmed to 2.00 MHz.
+The unit gm spreads by 1.77%, 1.46% and 1.29% (sigma) at codes 0, 28 and 63 at
+typical, 1.39% at code 63 on ss and 1.61% at code 0 on ff. Most of it is the
+bias block's own. A sensitivity run at typical (a 1 mV gate offset on each
+device in turn, weighted by the kit's threshold mismatch for its area) gives the
+share of each group at code 0:
+
+==================  =============  ==================================================
+Devices             sigma of gm    Note
+==================  =============  ==================================================
+MPR                 0.80%          V_R copy of the core current
+Replica M5          0.79%          three replicas, both M5 pieces
+MP2                 0.63%          core mirror
+MA1, MA2            0.57%          servo pair, 0.6 mV of offset
+MA7, MA8            0.48%          servo output mirror
+MN1                 0.45%          core and DAC reference diode
+Replica M1          0.39%          three replicas, both M1 pieces
+MA3 to MA6          0.38%          servo mirrors
+MND                 0.26%          DAC reference
+DAC units           0.15%          reference diode and fixed units
+All                 1.69%          1.43% at code 28, 1.28% at code 63
+==================  =============  ==================================================
+
+The low-threshold PMOS of the core mirror has nearly twice the threshold
+mismatch of the regular one. A regular pfet halves its share, but at slow it
+needs 1.4 V of gate drive, which leaves MN2 with 0.15 V across it, and the
+start-up circuit as drawn then holds the core off. A stack of two
+low-threshold devices of twice the length halves it as well, but quadruples the
+gate capacitance on PB and lengthens the start-up to 22 us at typical. Doubling
+the servo pair and the output mirror takes 0.1% off and costs 6 degrees of
+margin at slow even with 3 pF at VG5. None of these is used.
 
 yarnel_qdac
 -----------
@@ -224,17 +326,17 @@ Operation
 A diode of 31 units takes IQ = I_h from the bias block. The Q DAC units share
 its gate, so each carries I_h / 31. The 33 fixed units and bit b (2^b units)
 drive VG5Q when their bit is set and VSS otherwise. Two replicas of the
-damping unit half (M1 with its gate on VCM over M5 with its gate on VG5QR)
-take that current, so each carries I_Q = I_h (33 + code) / 62, which is
-0.79 I_h at code 16.
+damping unit half (M1 with its gate on VCM over M5 with its gate on VG5QR),
+built from the unit's pieces like those of the bias block, take that current,
+so each carries I_Q = I_h (33 + code) / 62, which is 0.79 I_h at code 16.
 
 The replica drains are VG5Q. The DAC current forces VG5Q, and with it the M5
 gates, up until the replicas carry I_Q. The loop has one pole, at VG5Q. An
 amplifier that held the drains at VCM would add a second high-impedance node,
 and compensating it with a Miller capacitor across the replica gives a loop
-that cannot be read at VG5QR. The drains therefore sit 55 mV to 121 mV above
-VCM, which changes I_Q by 0.15% at typical because the degenerated stack has
-tens of megohms of output resistance. VG5QR is tied to VG5Q by the macro.
+that cannot be read at VG5QR. The drains therefore sit 63 mV to 164 mV above
+VCM, which changes I_Q by about 0.15% at typical because the degenerated stack
+has tens of megohms of output resistance. VG5QR is tied to VG5Q by the macro.
 
 Ports
 ~~~~~
@@ -261,83 +363,107 @@ Sizes
 =====================  ===========================================  ===========================================
 Devices                Size                                         Reason
 =====================  ===========================================  ===========================================
-IQ diode and units     pfet_01v8_lvt W=0.5 L=20                     LVT keeps the IQ pin at 0.71 V or more, so
+IQ diode and units     pfet_01v8_lvt W=0.5 L=20                     LVT keeps the IQ pin at 0.70 V or more, so
                                                                     that the IQ copy in the bias block stays
                                                                     saturated. Unit sigma about 2%, enough for
                                                                     steps of a few percent
 DAC switches           pfet_01v8_lvt W=1 L=0.5
-Replicas               nfet_01v8 W=2 L=1 on nfet_01v8 W=0.6 L=4     copies of the damping unit half
+Replicas               unit half pieces                             copies of the damping unit half
 =====================  ===========================================  ===========================================
 
 The settings are ``N0Q``, ``Q_REPLICAS`` and ``QDAC_DIODE_UNITS``, with
-I_uq / I_h = 1 / (``QDAC_DIODE_UNITS`` x ``Q_REPLICAS``). N0Q = 33 is the top
-of the range 28 to 33, because the gQ steps below are larger than expected.
-The reset Q code is 16 until the whole filter sets it.
+I_uq / I_h = 1 / (``QDAC_DIODE_UNITS`` x ``Q_REPLICAS``).
 
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-All figures come from ``benches/qdac_block.sp``, which feeds the Q DAC from
+All figures come from ``qdac_block.sp``, which feeds the Q DAC from
 ``yarnel_bias`` at its reset code. The supply current is that of the Q DAC
 alone and includes IQ.
 
 ===============================  =======  =======  =======  ===============================
 Figure                           tt       slow     fast     Unit and note
 ===============================  =======  =======  =======  ===============================
-I_Q at code 16                   1.497    1.032    2.119    uA
-I_Q / I_h at code 16             0.792    0.785    0.796
-VG5Q                             0.926    0.895    0.979    V
-IQ pin voltage                   1.017    0.713    1.292    V
-Supply current                   5.8      4.0      8.4      uA (budget 8 at typical)
-I_Q at code 0                    1.009    0.695    1.429    uA
-I_Q at code 31                   1.950    1.345    2.759    uA
+I_Q at code 16                   1.634    1.124    2.316    uA
+I_Q / I_h at code 16             0.790    0.783    0.795
+VG5Q                             0.963    0.921    1.026    V
+IQ pin voltage                   1.002    0.703    1.273    V
+Supply current                   6.3      4.3      9.1      uA (budget 8 at typical)
+I_Q at code 0                    1.102    0.758    1.563    uA
+I_Q at code 31                   2.129    1.466    3.014    uA
 Largest I_Q step                 3.03     3.03     3.03     percent, at code 0
-Largest gQ step                  7.73     8.44     7.21     percent, at code 0
-Smallest gQ step                 2.50     2.69     2.40     percent, at code 30
-d ln gQ / d ln I_Q, code 0       2.50     2.72     2.34
-d ln gQ / d ln I_Q, code 30      1.59     1.70     1.53
-gQ span, code 31 / code 0        3.63     4.11     3.37
-Loop DC gain, code 0             50.5     53.4     48.4     dB
-Loop crossing, code 0            7.1      7.3      7.4      MHz
-Phase margin, codes 0, 16, 31    85.2     84.4     85.5     degrees, least of the three
-Start-up, 1 us ramp              7.0      9.9      8.8      us to 1% after the ramp
+Largest gQ step                  7.39     8.32     6.91     percent, at code 0
+Smallest gQ step                 2.45     2.64     2.35     percent, at code 30
+d ln gQ / d ln I_Q, code 0       2.39     2.68     2.24
+d ln gQ / d ln I_Q, code 30      1.56     1.67     1.50
+gQ span, code 31 / code 0        3.50     3.97     3.27
+Loop DC gain, code 0             48.0     50.8     46.2     dB
+Loop crossing, code 0            7.2      7.6      7.5      MHz
+Phase margin, codes 0, 16, 31    85.2     84.5     85.5     degrees, least of the three
+Start-up, 1 us ramp              9.2      11.5     9.3      us to 1% after the ramp
 Start-up, 1 ms ramp              0        0        0        us
 ===============================  =======  =======  =======  ===============================
 
-The exponent of gQ against I_Q is 1.5 to 2.7, not 2 - alpha. With the gate at
-VCM, a larger I_Q lowers the source of M1, so M5 sees a higher gate and a lower
-drain and its conductance rises much faster than I_Q. A Q step is the gQ step
-times b / (b + X), with b = gQ / g and X = gL / g. With X = 0.041, which is
-what Q = 8 at code 16 implies at typical, the largest Q step is 3.5% (3.6% at
-slow). With X = 0.02 it is 4.7% (4.9% at slow), and with X = 0 it is 7.2%
-(7.8% at slow), against the specification's 5%. If the filter's losses are
-small, you need a larger N0Q (about 50 at X = 0) and a wider ratio
-I_uq / I_h to keep the range.
+The exponent of gQ against I_Q is 1.5 to 2.7. With the gate at VCM, a larger
+I_Q lowers the source of M1, so M5 sees a higher gate and a lower drain and its
+conductance rises much faster than I_Q. A Q step is the gQ step times
+b / (b + X), which keeps the largest Q step at 4.6% at three sigma (Mismatch,
+above).
+
+Input bias resistors
+--------------------
+
+The macro biases INP and INN from VCMI through two res_high_po_0p35 resistors
+of 100 squares (``l=35``). A resistor measures 35.8 kohm at tt and 27 C,
+38.3 kohm at ss with R high and -40 C, and 32.6 kohm at ff with R low and
+85 C (operating point of one resistor at 0.85 V, schematic). With the
+transducer's 1 nF across the pins the two resistors make a high-pass near
+2.2 kHz, three decades below f0, and with 20 pF of cable on each pin a time
+constant of 0.72 us, well inside the start-up time. A larger value would lower
+the high-pass to no purpose and slow the start-up, for example to 18 us for the
+pins alone with 200 kohm.
+
+Operating point
+---------------
+
+From ngspice's zero initial guess the bias and Q DAC blocks alone need from
+under 40 to over 1000 Newton iterations, depending on the codes and the corner,
+before and after the changes of this cut alike. Past the default limit of 100
+ngspice goes on to gmin stepping. The slow nodes are VG5, the high-impedance
+output of the servo, and VG5Q and IQ of the Q DAC. Held at their final values
+by a nodeset they cut the count to about 75 at typical. In the whole macro,
+dynamic gmin stepping often fails because the units follow every jump of VG5
+and VG5Q, and with VG5 or VG5Q held by a source it completes. Every operating
+point of the macro then converges by dynamic or true gmin stepping, with no
+transient fallback:
+
+==================  ===============  ===============  ===============
+Corner              f0 code 0        f0 code 28       f0 code 63
+==================  ===============  ===============  ===============
+tt                  true, 4.1 s      dynamic, 1.4 s   dynamic, 2.1 s
+slow                dynamic, 1.4 s   dynamic, 1.9 s   dynamic, 2.9 s
+fast                true, 4.3 s      true, 5.3 s      true, 5.9 s
+ss, -40 C, 1.98 V   true, 7.2 s      true, 5.8 s      true, 6.5 s
+==================  ===============  ===============  ===============
+
+The times are ngspice's analysis times of the operating point with the
+transducer on the pins, the Q code at 21 and ``reltol=1e-4`` with KLU. With the
+bias block of the previous cut the same points took 2.3 to 13.7 s.
 
 In the macro
 ------------
 
-The steps bench (``benches/steps.py``, signoff run in a clean clone of commit
-25d192c) sweeps every code of the whole macro,
-schematic, at each corner's own supply and temperature, with the other code at
-its reset value. f0 and Q are read from the AC response at the output.
+The figures below come from the macro's AC response on the schematic (the
+core's LVS netlist, without wire loads), at 27 C and 1.8 V, with the Q code at
+its reset value. f0 is the vertex of a parabola through the three points
+nearest the peak.
 
 ==================  ================  ================  ================
-Code                tt                slow              fast
+Code                tt                ss                ff
 ==================  ================  ================  ================
-f0 code 0           1.475 MHz         1.115 MHz         1.945 MHz
-f0 code 28          1.977 MHz         1.512 MHz         2.590 MHz
-f0 code 63          2.590 MHz         2.001 MHz         3.373 MHz
-Q code 0            15.19             16.67             14.13
-Q code 8            11.33             12.12             10.75
-Q code 16           8.97              9.39              8.63
-Q code 21           7.92              8.21              7.68
-Q code 24           7.40              7.62              7.20
-Q code 31           6.40              6.53              6.27
-Largest f0 step     1.22% (code 0)    1.28% (code 0)    1.37% (code 0)
-Largest Q step      3.95% (code 0)    4.30% (code 0)    3.74% (code 0)
+f0 code 0           1.500 MHz         \-                1.983 MHz
+f0 code 27          2.035 MHz         \-                \-
+f0 code 28          2.055 MHz         \-                \-
+f0 code 29          2.074 MHz         \-                \-
+f0 code 63          2.725 MHz         2.157 MHz         \-
 ==================  ================  ================  ================
-
-The reset Q code is 21, the code nearest Q = 8 at typical with every loss of
-the filter included. The Q steps are under the specification's 5% because the
-filter's own losses dilute the steeper gQ law found at block level.

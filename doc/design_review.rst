@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and arithmetic alone, and
 reviewed a second time against the specification. Each row below is a fault that
 was shown with a failing case, the fix taken in the design, and the run or test
 that covers it. Severity is serious where a requirement would be missed and
-moderate where a figure could not be read or a budget would be overrun.
+moderate where a figure could not be read or a budget would be overrun. Rows D1
+to D9 come from the review of the plan, R1 to R4 from its second reading, and
+C1 to C8 from a review of the first transistor-level cut, made by reading its
+netlists, benches and trim code and by running its benches.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +101,8 @@ moderate where a figure could not be read or a budget would be overrun.
        can exceed 1.5% on real parts while the nominal step passes.
      - Fixed-seed mismatch samples of the steps at every carry, judged at
        3 sigma, with the unit devices sized to that result.
-     - not built yet; listed in signoff/pending (bias block notes give the first
-       mismatch figures)
+     - rows f0_step_mismatch_slow and _fast, q_step_mismatch_slow and _fast
+       (30 seeds, 3 sigma, benches/dac.py); see C4 for the rows of reach
    * - R2
      - serious
      - A fast part with alpha = 1.1 lands at 1.947 MHz after one f0 correction that
@@ -121,6 +124,81 @@ moderate where a figure could not be read or a budget would be overrun.
      - moderate
      - The common-centroid plan placed the input devices and loads but not M5,
        whose matching moves G1's offset by 1.9 mV for 1% of beta.
-     - M5 of every unit goes into the interdigitated common-centroid array with
-       dummies, and is counted in the offset and area budget.
-     - not built yet (the core is not drawn); listed in signoff/pending
+     - M5 of every unit is two series pieces in the common-centroid pattern of
+       the input devices, with dummies at the row ends.
+     - LVS of the core in signoff/core.toml; offset row over 30 seeds on the
+       extracted core
+   * - C1
+     - serious
+     - The start-up row judged the bias currents and the output common mode but
+       not VCMI or the supply current. VCMI settled 33 to 47 us after a 1 us ramp,
+       because one unit current charged 2 x 20 pF of pin and cable capacitance.
+     - VCMI is driven by a replica-biased low-threshold source follower that
+       sources tens of uA while the pins are low and idles on one unit current.
+       VCM still drives gates only. The start-up bench judges VCMI, the pins'
+       common mode, the supply current, BP and LP with the bias signals. The
+       figure covers 20 pF from each pin to ground and the transducer's 1 nF;
+       through a tester's 10 nF coupling capacitors the pins need about 1.7 ms.
+     - startup row at every corner (benches/startup.sp); the crossing at ss,
+       -40 C, 1.98 V in the crossings record
+   * - C2
+     - serious
+     - The trim's defaults (reset codes 24 and 16, N0 = 72, alpha = 1.0) were
+       not this macro's, and the procedure document repeated them.
+     - The defaults come from spice/yarnel_codes.spice, which the netlists read,
+       and from yarnel/design.toml, which holds the DAC laws and A_vo with the
+       block testbench of each. doc/gen_trim_table.py writes the procedure's
+       table from the defaults. The trim, function, drift and HD3 benches run
+       the defaults.
+     - tests/test_design.py (defaults against the netlists and the generator,
+       the table against its generator); trim rows
+   * - C3
+     - moderate
+     - At a DAC end a part was accepted on one reading, so a part whose true Q
+       was 8.83 passed one trial in six with 0.1 dB errors.
+     - A final estimate must clear each limit by three spreads of the estimate
+       at 0.1 dB (0.42% for f0, 4.2% for Q), or the part is read again at the
+       same codes and the mean of the two must clear it by three spreads of the
+       mean. The rule is step 5 of the trim procedure.
+     - pytest cases of parts just outside the limits at each end of both DACs,
+       200 seeded trials each, none accepted; parts inside accepted
+   * - C4
+     - moderate
+     - The reach of the f0 DAC was judged without mismatch, and extraction lowers
+       f0, so a slow part at -3 sigma might not reach 1.96 MHz.
+     - The bias replicas copy the split unit, N0 is 94 and the DAC diode 77
+       units, which raise f0 to 2.00 MHz at the reset code on the extracted core.
+     - rows reach_top (slow, f0 code 63, at least 1.96 MHz) and reach_bottom
+       (fast, f0 code 0, at most 2.04 MHz), 30 seeds, 3 sigma, extracted core
+   * - C5
+     - moderate
+     - The Q steps were judged only at the reset f0 code, while fast parts trim
+       near f0 code 0, where the step is larger.
+     - The steps bench reads Q against the Q code at f0 codes 63, reset and 0.
+     - q_step row at every corner; q_step_mismatch_slow and _fast at the end
+       codes
+   * - C6
+     - serious
+     - A run whose operating point fell back to a transient one gave figures
+       (f0 18% low) that a row would have judged.
+     - Every run fails on failed true gmin stepping, failed source stepping or a
+       transient operating point, and every AC figure counts only after the BP
+       and LP common modes lie within 40 mV of VCM. The stability breaks carry a
+       series resistor of 1 mohm.
+     - tests/test_sim.py with a fallback log (tests/cases); every bench
+   * - C7
+     - minor
+     - The input bias resistors were called 200 kohm but are about 36 kohm.
+     - The value is kept, because it places the high-pass near 2.2 kHz with the
+       transducer's 1 nF and lets the pins follow VCMI in 0.7 us, and it is
+       stated as 36 kohm (33 to 38 kohm over the corners).
+     - the pin table of the README; bias block notes
+   * - C8
+     - minor
+     - The f0 reset code was chosen from one unit's gm with an ideal 4 pF and sat
+       one code low on the macro.
+     - The reset codes are read from the steps bench on the macro with its core
+       extracted, at tt: f0 code 28 (1.998 MHz against 1.979 and 2.017 MHz at 27
+       and 29) and Q code 19 (Q of 8.06 against 8.30 and 7.87).
+     - steps bench at tt, which prints f0 at the reset code and its neighbours
+

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix.
+Each failure met while the macro was built and drawn, with its cause and its fix.
 
 OTA operating point at the fast corner
    The core with ideal bias failed to find an operating point at ff, 85 C and
@@ -61,3 +61,113 @@ Start-up with KLU
    With the KLU solver, the 1 ms supply ramp stopped with a timestep too small
    near 0.14 V of supply at every corner. The start-up bench selects the Sparse
    solver for its own decks and takes 1 us steps during the slow ramp.
+
+Figures read on a fallback operating point
+   A mismatch seed at fast, stepped from f0 code 63 to 0 with alterparam and
+   reset, failed gmin and source stepping, and ngspice fell back to a transient
+   operating point that left the filter 18% low in f0. At -40 C and 1.98 V on
+   ss, f0 code 0 does the same and the BP node sits at 0.26 V. Every run now
+   fails when its log shows failed true gmin stepping, failed source stepping or
+   a transient operating point (``yarnel.sim.check_log``, and
+   ``benches/check_op.py`` as the post script of the plain decks), and every AC
+   run prints the common mode of BP and LP against VCM and fails beyond 40 mV.
+   The AC runs read that common mode through a B-source that multiplies the DC
+   error by a probe of 0 V at DC and 1 V in AC.
+
+Slow operating point with the loop breaks
+   With 1 ohm in series with each loop break, the macro's operating point took
+   24 s at tt, three times as long as without the breaks. With 1 mohm it takes
+   5 s and still converges, so the breaks carry 1 mohm.
+
+Accumulators across ngspice plots
+   A ``let`` inside a control loop made a new vector in the plot of the latest
+   analysis, so the worst phase margin and the loop counters fell back to their
+   first values after each analysis. Accumulators are now ``set`` variables, or
+   vectors made before the first analysis and written by index.
+
+Held core and macro in one netlist
+   The first steps deck held a second core at VCM in the same netlist as the
+   macro. Every operating point then solved both circuits and took 45 s, and
+   with either one powered down it still needed gmin stepping for the other at
+   every analysis. The steps and DAC benches now run the unit block and the
+   macro as two decks.
+
+DC sweeps of the bias block
+   A DC sweep of the codes of the bias block needed gmin stepping at every
+   point, even where nothing changed between points, so a sweep of 320 points
+   took longer than a fresh operating point at each code. Replacing the f0
+   servo amplifier with an ideal one, or either of its two stages alone,
+   restores the continuation, and so do some widths of its input pair, so the
+   failure lies in the two-stage amplifier's high-impedance output. The benches
+   set the codes with alter and solve each code from the start instead.
+
+Law of the damping unit at high Q
+   The Q of every Q code is the macro's Q at the reset Q code with the change of
+   the damping unit's current from the unit block. At Q code 0 (Q near 15.5)
+   that law reads 2% above the macro, because the law leaves out the difference
+   of the BP and LP node capacitances and the excess phase of GQ. The steps bench
+   therefore checks the law's step at Q code 0, where the Q steps are largest,
+   against the macro's own step there (4.44% against 4.26% at tt), and fails
+   beyond 0.25 points.
+
+Unit drawn with split devices
+   Common-centroid patterns of the unit needed M1, M5 and the CMFB pairs in two
+   pieces. M5 split as two W=0.6 L=8 devices in parallel raised the phase lead at
+   2 MHz from 0.5 to 1.9 degrees, because it quadruples the gate area on the
+   source node. M5 is two W=0.6 L=2 devices in series instead. The W=1 input
+   pieces lowered A_vo from 140 to 115.
+
+First pin order of the unit
+   The first unit placed INP beside OUTP and OUTN beside SENP on its pin strips,
+   which coupled 2.85 fF from input to output on one half only. The pins were
+   reordered so that each sense pin sits beside its own output.
+
+Unit layout rule faults
+   The first drawings of the unit failed on a floating cascode gate (the VSS
+   local interconnect started right of its tab), metal1 spacing between a riser
+   and a load gate tab, metal1 slivers on dummy gate ties, n-well enclosure of the
+   n-tap at the cell edge, n-diffusion more than 15 um from a p-tap (LU.2), tap
+   contacts 0.115 um from the supply straps, and tail dummy ties too close to the
+   row below. Each was moved or extended in the script until Magic's full rules
+   and the kit's KLayout deck found nothing.
+
+Cell names written by Magic
+   ``save build/layout/NAME`` renamed the cell after its path, so the GDS held no
+   cell ``yarnel_ota``. The scripts write the GDS before saving, and the core
+   names its MIM cell with ``cellname filepath`` and writes with ``writeall force``.
+
+Node capacitance of the drawn core
+   The first drawn core carried 716 fF on each BP side and 581 to 622 fF on each
+   LP side beyond its MIM units (core_cap bench, extracted, tt), against a budget
+   of 300 fF, and LPP held 41 fF more than LPN. The schematic alone gives 289 fF
+   (BP) and 248 fF (LP), mostly the input capacitance of the units on each node,
+   so the budget cannot be met with this unit once any wiring is added. Three
+   attempts brought the wiring down:
+
+   1. The pin strips of the unit moved from met2 at 0.3 um spacing to met4,
+      spread with each sense strip beside its own output, and the core's met3
+      buses moved to a channel above the units: 588 and 493 fF.
+   2. Each pin cut to its via stack, and each trunk drawn only from the lowest
+      pin up to its bus: 575 and 484 fF.
+   3. The bias pins and buses moved away from the outputs, VCM between the two
+      BP buses and VG5 between the two LP buses: 569 and 478 fF.
+
+   The rest is the unit's own metal1 runs (about 175 fF on BP) and about 1 mm of
+   column trunk for each side (about 110 fF). Crossing the input, output and
+   sense pairs of the second G1 and G2 columns balanced both nodes within 5 fF.
+   The node_parasitic row of the core stays open with its best figure.
+
+Capacitor array of the core
+   A 4 x 4 array with nested trunks at 1 um pitch coupled BPP to LPN by 16 fF
+   and needed trunks up to 100 um long. A 2 x 8 array with trunks at least 2 um
+   apart replaced it. Magic also counted met4 over met3 across the whole MIM top
+   contact, about 40 fF a unit, so the top contact is a 0.32 um strip.
+
+Node capacitance bench
+   Driving one side of a node at a time read about -460 fF on the schematic,
+   because a one-sided drive is half common mode and every CMFB sensing the node
+   answers it. The bench drives each node differentially. Holding the nodes with
+   sources on the replica's VCM pulled the units' output currents into the
+   replica (VCM 0.76 V), so the sources hang on a buffered copy, and VCM is held
+   at AC ground so that uneven coupling into it cannot move the held nodes.
+

@@ -5,8 +5,8 @@ yarnel is trimmed once, in production, at 27 °C and 1.8 V. The f0 code
 (F0_5 .. F0_0) scales the current of every transconductor together, so it moves
 f0 and leaves Q alone. The Q code (Q_4 .. Q_0) sets the current of the damping
 transconductor GQ alone. Both codes are static pins. The macro powers up at the
-reset codes, f0 code 24 and Q code 16, which centre a typical part near 2.00 MHz
-and Q = 8.
+reset codes (``f0_reset_code`` and ``q_reset_code`` in the settings table below),
+which centre a typical part near 2.00 MHz and Q = 8.
 
 The trim is the Python function ``yarnel.trim.trim``. Your tester supplies one
 callable, ``measure(f0_code, q_code)``, which applies the two codes, measures the
@@ -80,7 +80,20 @@ Procedure
    as predicted. Repeat from the new reading until Q is within 4% or the code no
    longer changes.
 4. Accept the part when the last measurement, taken at the final codes, gives f0
-   within 1.96 to 2.04 MHz and Q within 7.2 to 8.8. Write the codes.
+   and Q inside 1.96 to 2.04 MHz and 7.2 to 8.8, each limit narrowed by three
+   spreads of its estimate (0.42% for f0 and 4.2% for Q at 0.1 dB rms). Write
+   the codes.
+5. If the estimate lies inside the limits but not inside the narrowed ones,
+   measure once more at the same codes. Accept the part when the mean of the two
+   estimates lies inside the limits narrowed by three spreads of the mean (0.30%
+   and 3.0%), and refuse it otherwise.
+
+Steps 4 and 5 matter at the ends of the DACs, where the code cannot move further
+and the last estimate can lie anywhere inside the limits. Without them, a part at
+Q code 31 whose true Q is 8.83 was accepted in one trial out of six with 0.1 dB
+errors, on an estimate that read just under 8.8. Inside the DAC ranges, steps 2
+and 3 leave f0 within 1% and Q within 4% of target, which the narrowed limits
+accept on one reading.
 
 When the code needed lies just beyond 0 or the top code, the end code is taken
 if it is predicted to land inside the limits.
@@ -93,53 +106,14 @@ settles in a damped swing and took up to nine.
 Settings
 --------
 
-Every constant is a field of ``yarnel.trim.TrimSettings``. The DAC constants
-(N0, α, N0q, β and A_vo) are provisional design values and will be replaced by
-values taken from f0 and Q against code at the tt, slow and fast corners.
+Every constant is a field of ``yarnel.trim.TrimSettings``. The defaults are
+this macro's own: the reset codes come from ``spice/yarnel_codes.spice``, which
+the netlists and benches read, and the DAC laws and the unit's DC gain come from
+``yarnel/design.toml``, which names the block testbench behind each value. The
+table below is written by ``doc/gen_trim_table.py`` from the defaults, so run it
+again after you change either file.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 12 60
-
-   * - Field
-     - Default
-     - Meaning
-   * - ``n0``, ``alpha``
-     - 72, 1.0
-     - f0 ∝ (n0 + code)\ :sup:`alpha`
-   * - ``f0_reset_code``
-     - 24
-     - f0 code at power-up
-   * - ``n0q``, ``beta``
-     - 30, 1.0
-     - gQ ∝ (n0q + code)\ :sup:`beta`
-   * - ``q_reset_code``
-     - 16
-     - Q code at power-up
-   * - ``a_vo``
-     - 100
-     - DC gain of one transconductor unit
-   * - ``f0_aim``, ``q_aim``
-     - 1%, 4%
-     - a step is taken only when the reading is further from target
-   * - ``residual_bound``
-     - 0.2
-     - largest relative residual of 1/\|H\|² in the weighted fit
-   * - ``peak_residual_bound``
-     - 1.0
-     - largest relative residual of an unweighted fit, within 10% of 2.00 MHz
-   * - ``f0_prediction_floor``, ``f0_prediction_slope``
-     - 0.01, 0.3
-     - allowed error of the f0 change in ln f0
-   * - ``q_prediction_floor``, ``q_prediction_slope``
-     - 0.10, 0.5
-     - allowed error of the Q change in ln Q
-   * - ``max_measurements``
-     - 12
-     - measurement bound
-   * - ``frequency_tolerance``
-     - 0.1%
-     - allowed error of a frequency tag
+.. include:: trim_table.rst
 
 A re-measured change passes when it differs from the predicted change by no more
 than floor + slope × \|predicted change\|. Each floor is five times the spread of
@@ -191,6 +165,8 @@ Every failure raises ``TrimError``. Its message names the cause, and its
      - ``leaves no damping``
    * - the final f0 or Q lies outside its limits
      - ``final f0``, ``final Q``
+   * - the mean of two final readings lies within three spreads of a limit
+     - ``within the estimate's error``
    * - 12 measurements taken without convergence
      - ``measurement bound``
 

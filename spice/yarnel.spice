@@ -19,7 +19,7 @@ xcore INP INN BPP BPN LPP LPN SBPP SBPN SLPP SLPN VCM VG5 VG5Q VDD_CORE VSS yarn
 * output followers
 xbuf BPP BPN OUTP OUTN VBB VDD_BUF VSS yarnel_buf
 
-* input bias, 100 squares of res_high_po (about 200 kohm) to the separate VCM copy
+* input bias, 100 squares of res_high_po (36 kohm, 33 to 38 kohm over the corners) from VCMI
 xrbp INP VCMI VSS sky130_fd_pr__res_high_po_0p35 l=35 mult=1
 xrbn INN VCMI VSS sky130_fd_pr__res_high_po_0p35 l=35 mult=1
 

@@ -11,24 +11,26 @@ xgin INP INN BPP BPN SBPP SBPN VCM VG5 VDD VSS yarnel_ota
 xgq BPP BPN BPN BPP SBPN SBPP VCM VG5Q VDD VSS yarnel_ota
 
 * first integrator, BP into LP
+* Units 4 to 7 of G1 and of G2 are crossed at input, output and sense, which
+* keeps the sign and puts the P and N pins of the unit equally on each side.
 xg1_0 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
 xg1_1 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
 xg1_2 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
 xg1_3 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
-xg1_4 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
-xg1_5 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
-xg1_6 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
-xg1_7 BPP BPN LPP LPN SLPP SLPN VCM VG5 VDD VSS yarnel_ota
+xg1_4 BPN BPP LPN LPP SLPN SLPP VCM VG5 VDD VSS yarnel_ota
+xg1_5 BPN BPP LPN LPP SLPN SLPP VCM VG5 VDD VSS yarnel_ota
+xg1_6 BPN BPP LPN LPP SLPN SLPP VCM VG5 VDD VSS yarnel_ota
+xg1_7 BPN BPP LPN LPP SLPN SLPP VCM VG5 VDD VSS yarnel_ota
 
 * second integrator, LP back into BP inverted
 xg2_0 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
 xg2_1 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
 xg2_2 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
 xg2_3 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
-xg2_4 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
-xg2_5 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
-xg2_6 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
-xg2_7 LPP LPN BPN BPP SBPN SBPP VCM VG5 VDD VSS yarnel_ota
+xg2_4 LPN LPP BPP BPN SBPP SBPN VCM VG5 VDD VSS yarnel_ota
+xg2_5 LPN LPP BPP BPN SBPP SBPN VCM VG5 VDD VSS yarnel_ota
+xg2_6 LPN LPP BPP BPN SBPP SBPN VCM VG5 VDD VSS yarnel_ota
+xg2_7 LPN LPP BPP BPN SBPP SBPN VCM VG5 VDD VSS yarnel_ota
 
 * integrating capacitors, 4 x 1.0 pF per side, top plate (c0) on the node
 xcbpp_0 BPP VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
@@ -48,18 +50,4 @@ xclpn_1 LPN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
 xclpn_2 LPN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
 xclpn_3 LPN VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 mult=1
 
-* wire loads, left out of LVS
-Cwire_bpp BPP VSS 30f
-Cwire_bpn BPN VSS 30f
-Cwire_lpp LPP VSS 30f
-Cwire_lpn LPN VSS 30f
-Cwire_sbpp SBPP VSS 10f
-Cwire_sbpn SBPN VSS 10f
-Cwire_slpp SLPP VSS 10f
-Cwire_slpn SLPN VSS 10f
-Cwire_inp INP VSS 5f
-Cwire_inn INN VSS 5f
-Cwire_vcm VCM VSS 40f
-Cwire_vg5 VG5 VSS 40f
-Cwire_vg5q VG5Q VSS 5f
 .ends yarnel_core

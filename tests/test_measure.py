@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
 from yarnel.measure import (
     MeasurementError,
@@ -13,10 +12,7 @@ from yarnel.measure import (
     f0_q_from_ac,
     hd3_dbc,
     largest_step_pct,
-    mean_over,
-    phase_margin_deg,
-    settling_time,
-    worst,
+    q_from_damping,
 )
 
 NAN = float("nan")
@@ -174,81 +170,6 @@ def test_hd3_refuses_garbled_input(case):
         hd3_dbc(axis, values, F0, 5)
 
 
-# settling_time
-
-TAU = 1.0e-6
-SETTLE_TIME = np.linspace(0.0, 20.0e-6, 20001)
-
-
-def test_settling_of_a_rising_exponential():
-    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
-    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(TAU * math.log(100), rel=1e-3)
-    assert settling_time(SETTLE_TIME, value, 0.01, final=1.0) == pytest.approx(TAU * math.log(100), rel=1e-3)
-    assert settling_time(SETTLE_TIME, value, 0.001) == pytest.approx(TAU * math.log(1000), rel=1e-3)
-
-
-def test_settling_from_above():
-    value = 2.0 * (1.0 + 0.5 * np.exp(-SETTLE_TIME / TAU))
-    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(TAU * math.log(50), rel=1e-3)
-
-
-def test_settling_of_a_negative_final_value():
-    value = -0.3 * (1.0 - np.exp(-SETTLE_TIME / TAU))
-    assert settling_time(SETTLE_TIME, value, 0.02) == pytest.approx(TAU * math.log(50), rel=1e-3)
-
-
-def test_settling_counts_from_t_start():
-    start = 3.0e-6
-    value = np.where(SETTLE_TIME < start, 0.0, 1.0 - np.exp(-(SETTLE_TIME - start) / TAU))
-    assert settling_time(SETTLE_TIME, value, 0.01, t_start=start) == pytest.approx(TAU * math.log(100), rel=1e-3)
-
-
-def test_settling_waits_for_the_last_exit():
-    # A glitch from 10.0 to 10.1 us leaves the band after the signal has first settled.
-    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
-    value[(SETTLE_TIME >= 10.0e-6) & (SETTLE_TIME <= 10.1e-6)] += 0.05
-    assert settling_time(SETTLE_TIME, value, 0.01) == pytest.approx(10.1e-6, abs=2e-9)
-
-
-def test_settling_of_a_signal_already_settled():
-    assert settling_time(SETTLE_TIME, np.full(SETTLE_TIME.size, 0.7), 0.01) == 0.0
-
-
-def test_settling_refuses_a_signal_that_never_settles():
-    with pytest.raises(MeasurementError, match="not settled"):
-        settling_time(SETTLE_TIME, 1.0 + SETTLE_TIME / 20.0e-6, 0.01)
-    with pytest.raises(MeasurementError, match="not settled"):
-        settling_time(SETTLE_TIME, 1.0 + 0.1 * np.sin(2 * math.pi * 1e6 * SETTLE_TIME), 0.01)
-
-    # The exponential has settled to 1, not to the value given.
-    with pytest.raises(MeasurementError, match="not settled"):
-        settling_time(SETTLE_TIME, 1.0 - np.exp(-SETTLE_TIME / TAU), 0.01, final=1.05)
-
-    # Settled too late for the last tenth of the record to be flat
-    slow = 1.0 - np.exp(-SETTLE_TIME / (10 * TAU))
-    with pytest.raises(MeasurementError, match="not settled"):
-        settling_time(SETTLE_TIME, slow, 0.01)
-
-
-def test_settling_refuses_bad_arguments():
-    value = 1.0 - np.exp(-SETTLE_TIME / TAU)
-    for tolerance in (0.0, -0.01, NAN):
-        with pytest.raises(MeasurementError):
-            settling_time(SETTLE_TIME, value, tolerance)
-    for start in (-1e-6, 20.0e-6, 30.0e-6, NAN):
-        with pytest.raises(MeasurementError):
-            settling_time(SETTLE_TIME, value, 0.01, t_start=start)
-    with pytest.raises(MeasurementError, match="zero"):
-        settling_time(SETTLE_TIME, np.exp(-SETTLE_TIME / TAU), 0.01, final=0.0)
-
-
-@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
-def test_settling_refuses_garbled_input(case):
-    axis, values = garbled_axes(SETTLE_TIME, 1.0 - np.exp(-SETTLE_TIME / TAU))[case]
-    with pytest.raises(MeasurementError):
-        settling_time(axis, values, 0.01)
-
-
 # burst_selectivity_db
 
 
@@ -335,130 +256,45 @@ def test_largest_step_refuses_garbled_input(values):
         largest_step_pct(values)
 
 
-# worst
+# q_from_damping
 
 
-def test_worst_in_each_sense():
-    figures = {"tt": 1.0, "slow": -3.0, "fast": 2.0}
-    assert worst(figures, "max") == ("fast", 2.0)
-    assert worst(figures, "min") == ("slow", -3.0)
-    assert worst(figures, "abs") == ("slow", -3.0)
-
-    swapped = {"tt": -1.0, "slow": 3.0, "fast": -2.0}
-    assert worst(swapped, "max") == ("slow", 3.0)
-    assert worst(swapped, "min") == ("fast", -2.0)
-    assert worst(swapped, "abs") == ("slow", 3.0)
+def ideal_q(g, damping, loss):
+    return g / (np.asarray(damping) + loss)
 
 
-def test_worst_does_not_depend_on_order():
-    figures = {"a": 0.5, "b": -0.7, "c": 0.6}
-    reordered = dict(reversed(list(figures.items())))
-    for sense in ("max", "min", "abs"):
-        assert worst(figures, sense) == worst(reordered, sense)
-    assert worst(figures, "abs") == ("b", -0.7)
+def test_q_law_of_an_ideal_biquad():
+    # Q = g / (D + L) with g = 50 uS and L = 2 uS: the law needs only one Q and the D values.
+    g, loss = 50e-6, 2e-6
+    damping = np.linspace(2e-6, 9e-6, 32)
+    q = q_from_damping(ideal_q(g, damping, loss)[21], damping, 21, g)
+    assert q == pytest.approx(ideal_q(g, damping, loss), rel=1e-12)
+    assert q[0] == pytest.approx(12.5, rel=1e-12)
 
 
-@pytest.mark.parametrize(
-    "figures, sense",
-    [({}, "max"), ({"a": NAN, "b": 1.0}, "max"), ({"a": 1.0}, "largest"), ({"a": "1"}, "min"), ([1.0, 2.0], "max")],
-)
-def test_worst_refuses_garbled_input(figures, sense):
+def test_q_law_follows_the_anchor_index_and_sign():
+    g, loss = 50e-6, 2e-6
+    damping = np.linspace(2e-6, 9e-6, 32)
+    exact = ideal_q(g, damping, loss)
+    for index in (0, 13, 31):
+        assert q_from_damping(exact[index], damping, index, g) == pytest.approx(exact, rel=1e-12)
+
+    # A damping law read half as steep again, or upside down, gives other Q values.
+    assert q_from_damping(exact[21], 1.5 * damping, 21, g)[0] > 2 * exact[0]
+    assert q_from_damping(exact[21], damping[::-1], 21, g)[0] < exact[0] / 2
+
+
+@pytest.mark.parametrize("args", [
+    (8.0, [1e-6], 0, 5e-5),
+    (8.0, [1e-6, NAN], 0, 5e-5),
+    (8.0, [1e-6, 2e-6], 2, 5e-5),
+    (8.0, [1e-6, 2e-6], True, 5e-5),
+    (0.0, [1e-6, 2e-6], 0, 5e-5),
+    (8.0, [1e-6, 2e-6], 0, -5e-5),
+    (NAN, [1e-6, 2e-6], 0, 5e-5),
+    (8.0, [1e-6, -1e-4], 0, 5e-5),
+])
+def test_q_law_refuses_garbled_input(args):
     with pytest.raises(MeasurementError):
-        worst(figures, sense)
+        q_from_damping(*args)
 
-
-# phase_margin_deg
-
-LOOP_FREQUENCIES = np.logspace(0, 9, 2701)
-
-
-def single_pole(frequency, dc_gain, pole):
-    return dc_gain / (1 + 1j * frequency / pole)
-
-
-def test_margin_of_a_single_pole_loop():
-    loop = single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3)
-    crossing = 1.0e3 * math.sqrt(100.0**2 - 1)
-    expected = 180.0 - math.degrees(math.atan(crossing / 1.0e3))
-    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.02)
-    assert expected == pytest.approx(90.57, abs=0.01)
-
-
-def test_margin_of_a_two_pole_loop():
-    loop = single_pole(LOOP_FREQUENCIES, 1.0e3, 1.0e3) / (1 + 1j * LOOP_FREQUENCIES / 1.0e6)
-    crossing = brentq(lambda f: abs(1.0e3 / ((1 + 1j * f / 1.0e3) * (1 + 1j * f / 1.0e6))) - 1, 1e3, 1e8)
-    expected = 180.0 - math.degrees(math.atan(crossing / 1.0e3) + math.atan(crossing / 1.0e6))
-    assert 45.0 < expected < 60.0
-    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
-
-
-def test_margin_of_an_unstable_three_pole_loop():
-    # The phase passes -180 degrees, so the margin is negative, not 360 minus it.
-    loop = 1.0e3 / (1 + 1j * LOOP_FREQUENCIES / 1.0e3) ** 3
-    x = math.sqrt(100.0 - 1.0)
-    expected = 180.0 - 3 * math.degrees(math.atan(x))
-    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
-    assert expected < -70.0
-
-
-def resonant_loop(frequency):
-    # single pole crossing near 1 MHz, then a Q = 50 resonance at 10 MHz that lifts |T| to 5
-    s = np.asarray(frequency) / 1.0e7
-    return single_pole(frequency, 100.0, 1.0e4) / (1 + 1j * s / 50 - s**2)
-
-
-def test_margin_at_the_first_crossing():
-    loop = resonant_loop(LOOP_FREQUENCIES)
-    assert abs(resonant_loop(1.0e7)) > 4
-    first = brentq(lambda f: abs(resonant_loop(f)) - 1, 1.0e4, 5.0e6)
-    expected = 180.0 + math.degrees(np.angle(resonant_loop(first)))
-    assert phase_margin_deg(LOOP_FREQUENCIES, loop) == pytest.approx(expected, abs=0.05)
-
-
-def test_margin_refuses_a_loop_with_no_crossing():
-    with pytest.raises(MeasurementError, match="never"):
-        phase_margin_deg(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 0.5, 1.0e3))
-    with pytest.raises(MeasurementError, match="never"):
-        phase_margin_deg(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 1.0e12, 1.0e3))
-
-
-def test_margin_refuses_a_loop_of_the_wrong_sign():
-    with pytest.raises(MeasurementError, match="negative feedback"):
-        phase_margin_deg(LOOP_FREQUENCIES, -single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3))
-
-
-@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10, dtype=complex))))
-def test_margin_refuses_garbled_input(case):
-    axis, values = garbled_axes(LOOP_FREQUENCIES, single_pole(LOOP_FREQUENCIES, 100.0, 1.0e3))[case]
-    with pytest.raises(MeasurementError):
-        phase_margin_deg(axis, values)
-
-
-# mean_over
-
-
-def test_mean_is_weighted_by_time():
-    # Samples crowd towards the end, where a plain average of samples would read about 0.77.
-    t = np.linspace(0.0, 1.0, 201) ** 0.3
-    assert np.mean(t) > 0.7
-    assert mean_over(t, t, 0.0, 1.0) == pytest.approx(0.5, rel=1e-9)
-    assert mean_over(t, t, 0.2, 0.6) == pytest.approx(0.4, rel=1e-9)
-    assert mean_over(t, 2.0 - t, 0.2, 0.6) == pytest.approx(1.6, rel=1e-9)
-
-
-def test_mean_of_a_sine_over_whole_periods():
-    value = 0.25 + np.sin(2 * math.pi * F0 * WAVE_TIME)
-    assert mean_over(WAVE_TIME, value, 1.0e-6, 6.0e-6) == pytest.approx(0.25, abs=1e-4)
-
-
-def test_mean_refuses_an_empty_window():
-    for t0, t1 in ((0.5, 0.5), (0.6, 0.2), (-0.1, 0.5), (0.5, 1.1), (NAN, 0.5)):
-        with pytest.raises(MeasurementError):
-            mean_over([0.0, 0.5, 1.0], [1.0, 2.0, 3.0], t0, t1)
-
-
-@pytest.mark.parametrize("case", list(garbled_axes(np.arange(10.0), np.ones(10))))
-def test_mean_refuses_garbled_input(case):
-    axis, values = garbled_axes(WAVE_TIME, np.sin(WAVE_TIME))[case]
-    with pytest.raises(MeasurementError):
-        mean_over(axis, values, 1.0e-6, 6.0e-6)

@@ -1,6 +1,7 @@
 """Production trim on ideal biquad parts"""
 
 import collections
+import dataclasses
 import math
 
 import numpy as np
@@ -8,7 +9,10 @@ import pytest
 
 from yarnel.trim import TrimError, TrimResult, TrimSettings, fit_bandpass, parse_readings, trim
 
-SETTINGS = TrimSettings()
+# Ideal parts carry these round DAC constants, so that the codes below follow from short arithmetic.
+# The product defaults are the macro's own (tests/test_design.py).
+IDEAL = dict(n0=72.0, alpha=1.0, f0_reset_code=24, n0q=30.0, beta=1.0, q_reset_code=16, a_vo=100.0)
+SETTINGS = TrimSettings(**IDEAL)
 FREQUENCIES = SETTINGS.frequencies_hz
 
 
@@ -138,7 +142,7 @@ def test_fit_refuses_a_response_with_no_resonance(coefficients, message):
 @pytest.mark.parametrize("q_at_reset, loss", [(8.0, 0.02), (6.5, 0.02), (9.5, 0.02), (9.5, 0.035), (6.5, -0.01)])
 def test_trim_lands_inside_the_limits(f0_at_reset, alpha, q_at_reset, loss):
     part = Part(f0_at_reset=f0_at_reset, q_at_reset=q_at_reset, alpha=alpha, loss=loss)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert_landed(part, result)
     assert result.f0_hz == pytest.approx(part.f0_hz(result.f0_code, result.q_code), rel=1e-6)
     assert result.q == pytest.approx(part.q(result.f0_code, result.q_code), rel=1e-6)
@@ -151,33 +155,33 @@ def test_trim_lands_inside_the_limits(f0_at_reset, alpha, q_at_reset, loss):
 def test_trim_codes_follow_the_dac_laws():
     # slow end: (72 + c) = 96 * 2.0 / 1.5 gives c = 56 exactly
     part = Part(f0_at_reset=1.5e6)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert part.calls == [(24, 16), (56, 16)]
     assert result.f0_hz == pytest.approx(2.0e6, rel=1e-9)
 
     # fast end: 96 / 1.31 - 72 = 1.28 rounds to 1
     part = Part(f0_at_reset=2.62e6)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert result.f0_code == 1
     assert result.f0_hz == pytest.approx(2.62e6 * 73 / 96, rel=1e-9)
 
     # Q seed: gQ/g = 1/9.5 - 0.02 must become 1/8 - 0.02, so 30 + c = 46 * 0.105 / 0.08526
     part = Part(q_at_reset=9.5)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     exact = 46 * (1 / 8 - 0.02) / (1 / 9.5 - 0.02) - 30
     assert result.q_code == round(exact) == 27
     assert result.f0_code == 24
 
     # an untrimmed part at target is measured once and keeps the reset codes
     part = Part()
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert (result.f0_code, result.q_code, result.measurement_count) == (24, 16, 1)
 
 
 def test_trim_uses_the_exponents_of_the_settings():
     # With alpha = 0.8: 96 * (2.0 / 1.7) ** 1.25 - 72 = 45.6. With beta = 1.5:
     # 46 * (0.105 / 0.08526) ** (1 / 1.5) - 30 = 22.9.
-    settings = TrimSettings(alpha=0.8, beta=1.5)
+    settings = dataclasses.replace(SETTINGS, alpha=0.8, beta=1.5)
     part = Part(f0_at_reset=1.7e6, alpha=0.8, q_at_reset=9.5, beta=1.5)
     result = trim(part, settings)
     assert part.calls[:3] == [(24, 16), (46, 16), (46, 23)]
@@ -187,14 +191,14 @@ def test_trim_uses_the_exponents_of_the_settings():
 def test_trim_takes_the_end_code_when_it_still_lands():
     # At alpha 0.9 the fast part needs code -0.7, but code 0 gives 2.022 MHz.
     part = Part(f0_at_reset=2.62e6, alpha=0.9)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert result.f0_code == 0
     assert_landed(part, result)
 
 
 def test_trim_leaves_the_settings_to_the_caller():
     # A part built on other DAC constants trims when the settings describe it.
-    settings = TrimSettings(n0=60, f0_reset_code=30, n0q=25, q_reset_code=10, a_vo=60)
+    settings = dataclasses.replace(SETTINGS, n0=60, f0_reset_code=30, n0q=25, q_reset_code=10, a_vo=60)
     part = Part(f0_at_reset=1.6e6, q_at_reset=9.0, n0=60, n0q=25, f0_reset_code=30, q_reset_code=10, loss=2 / 60)
     result = trim(part, settings)
     assert 1.96e6 <= part.f0_hz(result.f0_code, 0) <= 2.04e6
@@ -241,7 +245,7 @@ def test_unweighted_fit_loses_parts_to_the_same_errors():
 def test_trim_passes_every_noisy_part_at_target():
     for trial in range(500):
         part = Part(error_db=0.1, seed=500 + trial)
-        result = trim(part)
+        result = trim(part, SETTINGS)
         assert 7.2 <= result.q <= 8.8
         assert 7.2 <= part.q(result.f0_code, result.q_code) <= 8.8
 
@@ -260,7 +264,7 @@ def test_trim_lands_noisy_parts_across_the_design_range():
             error_db=0.1,
             seed=trial,
         )
-        true_f0, true_q = assert_landed(part, trim(part))
+        true_f0, true_q = assert_landed(part, trim(part, SETTINGS))
         counts[len(part.calls)] += 1
         worst_f0 = max(worst_f0, abs(true_f0 / 2.0e6 - 1))
         worst_q = max(worst_q, abs(true_q / 8.0 - 1))
@@ -285,7 +289,7 @@ def test_trim_lands_noisy_parts_with_a_steep_q_law():
             error_db=0.1,
             seed=trial,
         )
-        assert_landed(part, trim(part))
+        assert_landed(part, trim(part, SETTINGS))
         counts[len(part.calls)] += 1
     print(f"\n200 noisy parts with a steep Q law: measurements {dict(sorted(counts.items()))}")
 
@@ -353,7 +357,7 @@ def test_garbled_reading_stops_the_trim(name):
     part = GarbledPart(garble)
     result = None
     with pytest.raises(TrimError, match=message) as error:
-        result = trim(part)
+        result = trim(part, SETTINGS)
     assert result is None
     assert len(part.calls) == 1
     assert isinstance(error.value.measurements, tuple)
@@ -365,7 +369,7 @@ def test_garbled_final_reading_stops_the_trim(name):
     garble, message = GARBLED[name]
     part = GarbledPart(garble, at_call=1, f0_at_reset=1.5e6)
     with pytest.raises(TrimError, match=message) as error:
-        trim(part)
+        trim(part, SETTINGS)
     assert len(part.calls) == 2
     assert len(error.value.measurements) in (1, 2)
 
@@ -384,14 +388,14 @@ def test_doubled_reading_fails_the_peak_residual():
     assert check.q == pytest.approx(10.06, abs=0.01)
     assert check.largest_residual > 1.5 > SETTINGS.peak_residual_bound
     with pytest.raises(TrimError, match="unweighted"):
-        trim(GarbledPart(doubled_at_2mhz))
+        trim(GarbledPart(doubled_at_2mhz), SETTINGS)
 
 
 def test_doubled_skirt_reading_off_target_fails_the_weighted_residual():
     # At 1.5 MHz the peak check is off, and the 2.8 MHz reading lies far down the skirt.
     garble, _ = GARBLED["doubled 2.8 MHz"]
     with pytest.raises(TrimError, match="of the weighted fit"):
-        trim(GarbledPart(garble, f0_at_reset=1.5e6))
+        trim(GarbledPart(garble, f0_at_reset=1.5e6), SETTINGS)
 
 
 def test_doubled_reading_with_noise_never_trims():
@@ -402,14 +406,14 @@ def test_doubled_reading_with_noise_never_trims():
         f0_at_reset = (2.0e6, 1.6e6)[at_call]
         part = GarbledPart(doubled_at_2mhz, at_call=at_call, f0_at_reset=f0_at_reset, error_db=0.1, seed=trial)
         with pytest.raises(TrimError):
-            trim(part)
+            trim(part, SETTINGS)
 
 
 def test_peak_check_waits_until_f0_is_near_target():
     # Off target the peak falls on the 1.7 MHz reading, and noise alone can push the
     # unweighted residual past its bound (seed 306 reaches 1.14 at the reset codes).
     part = Part(f0_at_reset=1.71e6, q_at_reset=9.5, error_db=0.1, seed=306)
-    result = trim(part)
+    result = trim(part, SETTINGS)
     assert result.measurements[0].peak_residual > SETTINGS.peak_residual_bound
     assert_landed(part, result)
 
@@ -437,21 +441,21 @@ class ReversedQPart(Part):
 def test_stuck_f0_dac_stops_the_trim():
     part = StuckF0Part(f0_at_reset=1.5e6)
     with pytest.raises(TrimError, match="predicted"):
-        trim(part)
+        trim(part, SETTINGS)
     assert len(part.calls) == 2
 
 
 def test_reversed_q_dac_stops_the_trim():
     part = ReversedQPart(q_at_reset=9.5)
     with pytest.raises(TrimError, match="predicted"):
-        trim(part)
+        trim(part, SETTINGS)
     assert len(part.calls) == 2
 
 
 def test_f0_law_twice_as_steep_stops_the_trim():
     part = Part(f0_at_reset=1.5e6, alpha=2.0)
     with pytest.raises(TrimError, match="predicted"):
-        trim(part)
+        trim(part, SETTINGS)
 
 
 # codes out of range
@@ -461,7 +465,7 @@ def test_f0_law_twice_as_steep_stops_the_trim():
 def test_f0_beyond_the_dac_range_stops_the_trim(f0_at_reset):
     part = Part(f0_at_reset=f0_at_reset)
     with pytest.raises(TrimError, match="outside 0 to 63"):
-        trim(part)
+        trim(part, SETTINGS)
     assert len(part.calls) == 1
 
 
@@ -469,7 +473,7 @@ def test_f0_beyond_the_dac_range_stops_the_trim(f0_at_reset):
 def test_q_beyond_the_dac_range_stops_the_trim(q_at_reset):
     part = Part(q_at_reset=q_at_reset)
     with pytest.raises(TrimError, match="outside 0 to 31"):
-        trim(part)
+        trim(part, SETTINGS)
     assert len(part.calls) == 1
 
 
@@ -485,12 +489,12 @@ def test_final_f0_outside_the_limits_stops_the_trim():
     # The Q code pulls f0 by 1% a code, and Q needs 11 codes.
     part = CoupledPart(q_at_reset=9.5)
     with pytest.raises(TrimError, match="final f0"):
-        trim(part)
+        trim(part, SETTINGS)
 
 
 def test_final_q_outside_the_limits_stops_the_trim():
     # On a Q DAC this coarse the nearest code leaves Q at 7.0.
-    settings = TrimSettings(n0q=1, q_reset_code=2)
+    settings = dataclasses.replace(SETTINGS, n0q=1, q_reset_code=2)
     part = Part(q_at_reset=1 / (0.105 * 1.17 + 0.02), n0q=1, q_reset_code=2)
     with pytest.raises(TrimError, match="final Q"):
         trim(part, settings)
@@ -502,7 +506,7 @@ def test_final_q_outside_the_limits_stops_the_trim():
 
 def test_measurement_bound_is_never_exceeded():
     for bound in range(1, 8):
-        settings = TrimSettings(max_measurements=bound)
+        settings = dataclasses.replace(SETTINGS, max_measurements=bound)
         part = Part(f0_at_reset=1.5e6, alpha=0.9, q_at_reset=9.5, beta=1.2, loss=0.0)
         try:
             result = trim(part, settings)
@@ -516,9 +520,94 @@ def test_measurement_bound_is_never_exceeded():
 
 def test_measurement_bound_stops_a_hunting_part():
     # This part needs a third f0 step, and only two measurements are allowed.
-    settings = TrimSettings(max_measurements=2)
+    settings = dataclasses.replace(SETTINGS, max_measurements=2)
     part = Part(f0_at_reset=1.5e6, alpha=0.9)
     with pytest.raises(TrimError, match="bound of 2"):
         trim(part, settings)
     assert len(part.calls) == 2
     assert math.isclose(part.f0_hz(*part.calls[-1]), 1.943e6, rel_tol=1e-3)
+
+
+# acceptance at a DAC end
+
+
+def part_with_end_value(end, value, **kwargs):
+    """An ideal part whose f0 or Q at one end of a DAC is the given value."""
+    loss = kwargs.pop("loss", 0.02)
+    n0, n0q = IDEAL["n0"], IDEAL["n0q"]
+    if end == "f0 code 0":
+        return Part(f0_at_reset=value * (n0 + 24) / n0, loss=loss, **kwargs)
+    if end == "f0 code 63":
+        return Part(f0_at_reset=value * (n0 + 24) / (n0 + 63), loss=loss, **kwargs)
+    code = {"Q code 0": 0, "Q code 31": 31}[end]
+    damping = (1.0 / value - loss) * (n0q + 16) / (n0q + code)
+    return Part(q_at_reset=1.0 / (damping + loss), loss=loss, **kwargs)
+
+
+END_CODES = {"f0 code 0": (0, None), "f0 code 63": (63, None), "Q code 0": (None, 0), "Q code 31": (None, 31)}
+JUST_OUTSIDE = {"f0 code 0": 2.0415e6, "f0 code 63": 1.9585e6, "Q code 0": 7.18, "Q code 31": 8.83}
+WELL_INSIDE = {"f0 code 0": 2.025e6, "f0 code 63": 1.975e6, "Q code 0": 7.65, "Q code 31": 8.3}
+
+
+def trim_many(end, value, trials, seed):
+    accepted = []
+    for trial in range(trials):
+        part = part_with_end_value(end, value, error_db=0.1, seed=seed + trial)
+        try:
+            result = trim(part, SETTINGS)
+        except TrimError:
+            continue
+        accepted.append((part, result))
+    return accepted
+
+
+@pytest.mark.parametrize("end", list(JUST_OUTSIDE))
+def test_part_just_outside_at_a_dac_end_is_refused(end):
+    value = JUST_OUTSIDE[end]
+    part = part_with_end_value(end, value)
+    f0_code, q_code = END_CODES[end]
+    true = part.f0_hz(f0_code or 0, 16) if q_code is None else part.q(24, q_code)
+    assert true == pytest.approx(value, rel=1e-9)
+
+    # Without reading errors the estimate is exact, so the part fails the final limits.
+    with pytest.raises(TrimError, match="final|outside"):
+        trim(part, SETTINGS)
+
+    # With 0.1 dB errors some estimates fall inside the limits, and the guard must hold them off.
+    accepted = trim_many(end, value, trials=200, seed=9000)
+    print(f"\n{end} at {value:g}, 200 noisy parts: {len(accepted)} accepted")
+    assert accepted == []
+
+
+@pytest.mark.parametrize("end", list(WELL_INSIDE))
+def test_part_inside_at_a_dac_end_is_accepted(end):
+    accepted = trim_many(end, WELL_INSIDE[end], trials=100, seed=7000)
+    print(f"\n{end} at {WELL_INSIDE[end]:g}, 100 noisy parts: {len(accepted)} accepted")
+    assert len(accepted) >= 90
+    for part, result in accepted:
+        assert_landed(part, result)
+        f0_code, q_code = END_CODES[end]
+        assert (f0_code is None or result.f0_code == f0_code) and (q_code is None or result.q_code == q_code)
+
+
+def test_estimate_near_a_limit_is_read_twice():
+    # Exact readings at Q = 8.5 on code 31 lie inside the limits but inside the 4.2% guard of
+    # one reading, so the part is measured again at the same codes and accepted on the mean,
+    # whose guard is 3.0%. At Q = 8.6 the mean is refused.
+    part = part_with_end_value("Q code 31", 8.5)
+    result = trim(part, SETTINGS)
+    assert result.q_code == 31
+    assert part.calls[-1] == part.calls[-2] == (24, 31)
+    assert result.q == pytest.approx(8.5, rel=1e-9)
+    with pytest.raises(TrimError, match="within the estimate's error"):
+        trim(part_with_end_value("Q code 31", 8.6), SETTINGS)
+
+
+def test_guard_follows_the_settings():
+    # With no guard a part at Q = 8.6 is accepted on one reading, and with a wider one refused.
+    part = part_with_end_value("Q code 31", 8.6)
+    result = trim(part, dataclasses.replace(SETTINGS, guard_sigmas=0.0))
+    assert part.calls[-1] != part.calls[-2]
+    assert result.q == pytest.approx(8.6, rel=1e-9)
+    with pytest.raises(TrimError, match="within the estimate's error"):
+        trim(part_with_end_value("Q code 31", 8.6), dataclasses.replace(SETTINGS, guard_sigmas=4.0))

@@ -6,9 +6,9 @@ import pathlib
 
 # f0 DAC settings: I_h = I_u (N0 + code), I_u = DAC_REFERENCE I_ref / (DAC_DIODE_UNITS REPLICAS).
 # DAC_DIODE_UNITS centres the reset code, N0 sets the step at code 0 against the span.
-N0 = 98
+N0 = 94
 REPLICAS = 3
-DAC_DIODE_UNITS = 84
+DAC_DIODE_UNITS = 77
 DAC_REFERENCE = 4
 
 # Q DAC settings: I_Q = I_uq (N0Q + code), I_uq / I_h = 1 / (QDAC_DIODE_UNITS Q_REPLICAS)
@@ -19,6 +19,14 @@ QDAC_DIODE_UNITS = 31
 # unit current sources, each a series stack of equal devices
 F0_UNIT = dict(model="pfet_01v8", w=0.5, l=20, stack=2)
 Q_UNIT = dict(model="pfet_01v8_lvt", w=0.5, l=20, stack=1)
+
+# unit half of yarnel_ota, which every replica copies piece for piece: M1 as
+# parallel pieces (W, L, count) over M5 as series pieces (W, L, count)
+UNIT_M1 = (1, 1, 2)
+UNIT_M5 = (0.6, 2, 2)
+
+# VCMI follower and its replica (W, L)
+FOLLOWER = (16, 4)
 
 # core resistor R_B, its copy R_x for V_R, and the core mirror device (W, L) at 1 uA
 R_B = dict(w=1, l=202)
@@ -175,9 +183,14 @@ def switched_dac(sheet, prefix, bits, fixed, gate, output, unit):
 
 
 def replica(sheet, prefix, count, drain, gate1, source, gate5):
-    """count copies of one unit half: M1 (W=2 L=1) on a triode M5 (W=0.6 L=4)."""
-    sheet.nmos(bus(f"M1{prefix}", count), drain, gate1, source, 2, 1)
-    sheet.nmos(bus(f"M5{prefix}", count), source, gate5, "VSS", 0.6, 4)
+    """count copies of one unit half, M1 over its triode M5, built from the unit's pieces."""
+    w1, l1, parallel = UNIT_M1
+    w5, l5, series = UNIT_M5
+    for k in range(parallel):
+        sheet.nmos(bus(f"M1{prefix}{chr(65 + k)}", count), drain, gate1, source, w1, l1)
+    chain = [source] + [bus(f"{prefix}_M{k}", count) for k in range(1, series)] + ["VSS"]
+    for k in range(series):
+        sheet.nmos(bus(f"M5{prefix}{chr(65 + k)}", count), chain[k], gate5, chain[k + 1], w5, l5)
 
 
 def bias_sheet():
@@ -210,9 +223,9 @@ def bias_sheet():
     sheet.group("core copies: V_R, VBB, servo tail, DAC reference", 0, 900)
     sheet.pmos("MPR", "VR", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
     sheet.resistor("RX", "VR", "VSS", **R_X)
-    sheet.pmos("MPB", "VBB", "PB", "VDD", 1.5 * PB_UNIT[0], PB_UNIT[1], model="pfet_01v8_lvt")
+    sheet.pmos("MPB", "VBB", "PB", "VDD", 0.75 * PB_UNIT[0], PB_UNIT[1] / 2, model="pfet_01v8_lvt")
     sheet.nmos("MBB", "VBB", "VBB", "VSS", 2, 2)
-    sheet.pmos("MPT", "TAIL", "PB", "VDD", 2 * PB_UNIT[0], PB_UNIT[1], model="pfet_01v8_lvt")
+    sheet.pmos("MPT", "TAIL", "PB", "VDD", PB_UNIT[0], PB_UNIT[1] / 2, model="pfet_01v8_lvt")
     sheet.nmos("MND", "PD", "NB", "VSS", 8, 16, mult=DAC_REFERENCE)
 
     # Hold the DAC gate line low until the core runs, so that it charges up
@@ -232,25 +245,39 @@ def bias_sheet():
     sheet.pmos("MA7", "OC", "OC", "VDD", 4, 10)
     sheet.pmos("MA8", "VG5", "OC", "VDD", 4, 10)
 
+    # Pull VG5 up while VCM sits near VDD at power-up. The servo alone slews
+    # VG5 with its tail current, and the DAC holds VCM at the rail until it
+    # has. The device is off by 0.13 V or more once the loop has settled.
+    sheet.nmos("MBOOST", "VDD", "VCM", "VG5", 1, 0.5)
+
     # Add 2 pF at VG5 to bring the loop's crossing under the mirror poles.
     sheet.mim("CG5", "VG5", "VSS", 32, 32)
     for net, value in (("OA", "5f"), ("OB", "5f"), ("OC", "5f"), ("SR", "10f")):
         sheet.wire(f"C{net}", net, value)
 
-    sheet.group("replica, IQ copy, VCMI copy", 0, 2500)
+    sheet.group("replica, IQ copy, VCMI follower", 0, 2500)
     # replica of the unit halves, and copies of one half for IQ and for VCMI
     replica(sheet, "R", REPLICAS, "VCM", "VCM", "SR", "VG5R")
     replica(sheet, "Q", 1, "IQ", "VCM", "SQ", "VG5")
     replica(sheet, "C", 1, "PV", "VCM", "SC", "VG5")
-    sheet.pmos("MPV1", "PV", "PV", "VDD", 2, 4, mult=3, model="pfet_01v8_lvt")
-    sheet.pmos("MPV2", "VCMI", "PV", "VDD", 2, 4, mult=3, model="pfet_01v8_lvt")
-    replica(sheet, "I", 1, "VCMI", "VCMI", "SI", "VG5")
-    for net, value in (("SQ", "2f"), ("SC", "2f"), ("PV", "5f"), ("SI", "2f")):
+    sheet.pmos("MPV1", "PV", "PV", "VDD", 8, 4, mult=3, model="pfet_01v8_lvt")
+    sheet.pmos("MPV2", "VF", "PV", "VDD", 8, 4, mult=3, model="pfet_01v8_lvt")
+
+    # VF sits one follower V_GS above a diode replica at VCM
+    sheet.nmos("MFR", "VF", "VF", "SZ", *FOLLOWER, model="nfet_01v8_lvt")
+    replica(sheet, "Z", 1, "SZ", "SZ", "SZS", "VG5")
+
+    # The follower sources whatever the pins draw, so VCMI charges the pin
+    # capacitance quickly and then idles on the replica sink below.
+    sheet.nmos("MF", "VDD", "VF", "VCMI", *FOLLOWER, model="nfet_01v8_lvt")
+    replica(sheet, "K", 1, "VCMI", "SZ", "SK", "VG5")
+    for net, value in (("SQ", "2f"), ("SC", "2f"), ("PV", "5f"), ("VF", "5f"),
+                       ("SZ", "5f"), ("SZS", "2f"), ("SK", "2f")):
         sheet.wire(f"C{net}", net, value)
 
     sheet.group("f0 DAC (generated), code buffers", 1200, 0)
     sheet.note(f"Every unit is a stack of {F0_UNIT['stack']} {F0_UNIT['model']} "
-               f"W={F0_UNIT['w']} L={F0_UNIT['l']}, about 20 um2 a unit in moderate inversion, "
+               f"W={F0_UNIT['w']} L={F0_UNIT['l']}, about 20 um2 a unit in strong inversion, "
                "because the kit's Vth mismatch then gives a unit current sigma under 1%.",
                1140, -160)
     code_buffers(sheet, pins)

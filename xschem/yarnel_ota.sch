@@ -11,7 +11,7 @@ T {cascodes, gates on VSS} -20 -320 0 0 0.3 0.3 {}
 T {input halves} 60 -140 0 0 0.3 0.3 {}
 T {CMFF replica stacks} 360 -140 0 0 0.3 0.3 {}
 T {CMFB pairs and tails} -20 800 0 0 0.3 0.3 {}
-T {wire loads, dropped from LVS} -20 1330 0 0 0.3 0.3 {}
+T {wire loads, dropped from LVS} -20 1430 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -480 -460 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -480 -420 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -400 -380 0 0 {name=p3 lab=OUTP}
@@ -231,82 +231,6 @@ C {devices/lab_pin.sym} 1220 -280 0 1 {name=l41 lab=XN}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1220 -220 0 1 {name=l44 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -50 0 0 {name=M1P
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="input device of the OUTP half, gate on INN. W=2 L=1 is fixed because the bias replica is built from it."
-}
-C {devices/lab_pin.sym} 120 -80 0 1 {name=l45 lab=OUTP}
-C {devices/lab_pin.sym} 80 -50 0 0 {name=l46 lab=INN}
-C {devices/lab_pin.sym} 120 -50 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 120 -20 0 1 {name=l48 lab=SP}
-C {sky130_fd_pr/nfet_01v8.sym} 100 50 0 0 {name=M5P
-L=4
-W=0.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="triode degeneration of M1P. W=0.6 L=4 is fixed because the bias replica servo sets VG5 on a copy of it."
-}
-C {devices/lab_pin.sym} 120 20 0 1 {name=l49 lab=SP}
-C {devices/lab_pin.sym} 80 50 0 0 {name=l50 lab=VG5}
-C {devices/lab_pin.sym} 120 50 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 120 80 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M1N
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="input device of the OUTN half, gate on INP, matched to M1P"
-}
-C {devices/lab_pin.sym} 1120 -80 0 1 {name=l53 lab=OUTN}
-C {devices/lab_pin.sym} 1080 -50 0 0 {name=l54 lab=INP}
-C {devices/lab_pin.sym} 1120 -50 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 1120 -20 0 1 {name=l56 lab=SN}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M5N
-L=4
-W=0.6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="triode degeneration of M1N, matched to M5P"
-}
-C {devices/lab_pin.sym} 1120 20 0 1 {name=l57 lab=SN}
-C {devices/lab_pin.sym} 1080 50 0 0 {name=l58 lab=VG5}
-C {devices/lab_pin.sym} 1120 50 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1120 80 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MFP1
 L=1
 W=2
@@ -611,9 +535,9 @@ C {devices/lab_pin.sym} 720 620 0 1 {name=l121 lab=FN7}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l122 lab=VG5}
 C {devices/lab_pin.sym} 720 650 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 720 680 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MSP
+C {sky130_fd_pr/nfet_01v8.sym} 100 -50 0 0 {name=M1PA
 L=1
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -624,15 +548,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="CMFB sense of OUTP, a copy of M1 source-coupled to MRP. A plain copy adds only about 8 fF to the output node, where a copy scaled by L to a tenth of I_h would add about 95 fF."
+comment="input device of the OUTP half, gate on INN. M1P is two W=1 L=1 pieces in parallel, the W=2 L=1 of the bias replica, so that M1P and M1N can be drawn in common centroid. The narrower pieces lower A_vo from 140 to 115 at tt."
 }
-C {devices/lab_pin.sym} 20 870 0 1 {name=l125 lab=B}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l126 lab=SENP}
-C {devices/lab_pin.sym} 20 900 0 1 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l128 lab=TP}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MRP
+C {devices/lab_pin.sym} 120 -80 0 1 {name=l200 lab=OUTP}
+C {devices/lab_pin.sym} 80 -50 0 0 {name=l201 lab=INN}
+C {devices/lab_pin.sym} 120 -50 0 1 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 120 -20 0 1 {name=l203 lab=SP}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=M1PB
 L=1
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -643,14 +567,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="CMFB reference on VCM, matched to MSP. It pulls from node A what MPU pushes when SENP equals VCM."
+comment="second piece of M1P, see M1PA"
 }
-C {devices/lab_pin.sym} 220 870 0 1 {name=l129 lab=A}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l130 lab=VCM}
-C {devices/lab_pin.sym} 220 900 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 220 930 0 1 {name=l132 lab=TP}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MTP1
-L=20
+C {devices/lab_pin.sym} 220 -80 0 1 {name=l204 lab=OUTP}
+C {devices/lab_pin.sym} 180 -50 0 0 {name=l205 lab=INN}
+C {devices/lab_pin.sym} 220 -50 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 220 -20 0 1 {name=l207 lab=SP}
+C {sky130_fd_pr/nfet_01v8.sym} 100 50 0 0 {name=M5PA
+L=2
 W=0.6
 nf=1
 mult=1
@@ -662,14 +586,280 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
-comment="tail of the OUTP pair, a copy of M5 scaled by L to 60 um in three 20 um pieces because the kit bins stop at 20 um. The pair then carries about I_h/10."
+comment="triode degeneration of M1P, first of two 0.6/2 pieces in series that stand for the 0.6/4 of the bias replica, so that M5P and M5N can be drawn in common centroid. Series pieces keep the gate area and so the capacitance at SP, where two 0.6/8 pieces in parallel raise the phase lead at 2 MHz from 0.5 to 1.9 degrees."
 }
-C {devices/lab_pin.sym} 120 970 0 1 {name=l133 lab=TP}
-C {devices/lab_pin.sym} 80 1000 0 0 {name=l134 lab=VG5}
-C {devices/lab_pin.sym} 120 1000 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l136 lab=TP1}
+C {devices/lab_pin.sym} 120 20 0 1 {name=l208 lab=SP}
+C {devices/lab_pin.sym} 80 50 0 0 {name=l209 lab=VG5}
+C {devices/lab_pin.sym} 120 50 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 120 80 0 1 {name=l211 lab=SP1}
+C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M5PB
+L=2
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of M5P, see M5PA"
+}
+C {devices/lab_pin.sym} 120 120 0 1 {name=l212 lab=SP1}
+C {devices/lab_pin.sym} 80 150 0 0 {name=l213 lab=VG5}
+C {devices/lab_pin.sym} 120 150 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 120 180 0 1 {name=l215 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=M1NA
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="input device of the OUTN half, gate on INP, matched to M1PA"
+}
+C {devices/lab_pin.sym} 1120 -80 0 1 {name=l216 lab=OUTN}
+C {devices/lab_pin.sym} 1080 -50 0 0 {name=l217 lab=INP}
+C {devices/lab_pin.sym} 1120 -50 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 1120 -20 0 1 {name=l219 lab=SN}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=M1NB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of M1N, see M1PA"
+}
+C {devices/lab_pin.sym} 1220 -80 0 1 {name=l220 lab=OUTN}
+C {devices/lab_pin.sym} 1180 -50 0 0 {name=l221 lab=INP}
+C {devices/lab_pin.sym} 1220 -50 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 1220 -20 0 1 {name=l223 lab=SN}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=M5NA
+L=2
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="triode degeneration of M1N, matched to M5PA"
+}
+C {devices/lab_pin.sym} 1120 20 0 1 {name=l224 lab=SN}
+C {devices/lab_pin.sym} 1080 50 0 0 {name=l225 lab=VG5}
+C {devices/lab_pin.sym} 1120 50 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 1120 80 0 1 {name=l227 lab=SN1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 150 0 0 {name=M5NB
+L=2
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of M5N, see M5PA"
+}
+C {devices/lab_pin.sym} 1120 120 0 1 {name=l228 lab=SN1}
+C {devices/lab_pin.sym} 1080 150 0 0 {name=l229 lab=VG5}
+C {devices/lab_pin.sym} 1120 150 0 1 {name=l230 lab=VSS}
+C {devices/lab_pin.sym} 1120 180 0 1 {name=l231 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MSPA
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="CMFB sense of OUTP, a copy of M1 source-coupled to MRP, in the same two W=1 pieces as M1P so that both pairs can be drawn in common centroid. A plain copy adds only about 8 fF to the output node, where a copy scaled by L to a tenth of I_h would add about 95 fF."
+}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l232 lab=B}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l233 lab=SENP}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l235 lab=TP}
+C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=MSPB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of MSP, see MSPA"
+}
+C {devices/lab_pin.sym} 120 870 0 1 {name=l236 lab=B}
+C {devices/lab_pin.sym} 80 900 0 0 {name=l237 lab=SENP}
+C {devices/lab_pin.sym} 120 900 0 1 {name=l238 lab=VSS}
+C {devices/lab_pin.sym} 120 930 0 1 {name=l239 lab=TP}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MRPA
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="CMFB reference on VCM, matched to MSPA. It pulls from node A what MPU pushes when SENP equals VCM."
+}
+C {devices/lab_pin.sym} 220 870 0 1 {name=l240 lab=A}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l241 lab=VCM}
+C {devices/lab_pin.sym} 220 900 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l243 lab=TP}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MRPB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of MRP, see MRPA"
+}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l244 lab=A}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l245 lab=VCM}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l246 lab=VSS}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l247 lab=TP}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MSNA
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="CMFB sense of OUTN, matched to MSPA"
+}
+C {devices/lab_pin.sym} 520 870 0 1 {name=l248 lab=B}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l249 lab=SENN}
+C {devices/lab_pin.sym} 520 900 0 1 {name=l250 lab=VSS}
+C {devices/lab_pin.sym} 520 930 0 1 {name=l251 lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MSNB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of MSN, see MSPA"
+}
+C {devices/lab_pin.sym} 620 870 0 1 {name=l252 lab=B}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l253 lab=SENN}
+C {devices/lab_pin.sym} 620 900 0 1 {name=l254 lab=VSS}
+C {devices/lab_pin.sym} 620 930 0 1 {name=l255 lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MRNA
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="CMFB reference on VCM, matched to MRPA"
+}
+C {devices/lab_pin.sym} 720 870 0 1 {name=l256 lab=A}
+C {devices/lab_pin.sym} 680 900 0 0 {name=l257 lab=VCM}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l258 lab=VSS}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l259 lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MRNB
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="second piece of MRN, see MRPA"
+}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l260 lab=A}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l261 lab=VCM}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l262 lab=VSS}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l263 lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MTP1
+L=15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="tail of the OUTP pair, a copy of M5 scaled by L to 60 um in four 15 um pieces in series, because the kit bins stop at 20 um and an even count lets both tails be drawn in common centroid. The pair then carries about I_h/10."
+}
+C {devices/lab_pin.sym} 120 970 0 1 {name=l264 lab=TP}
+C {devices/lab_pin.sym} 80 1000 0 0 {name=l265 lab=VG5}
+C {devices/lab_pin.sym} 120 1000 0 1 {name=l266 lab=VSS}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l267 lab=TP1}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1100 0 0 {name=MTP2
-L=20
+L=15
 W=0.6
 nf=1
 mult=1
@@ -683,12 +873,31 @@ model=nfet_01v8
 spiceprefix=X
 comment="second tail piece, see MTP1"
 }
-C {devices/lab_pin.sym} 120 1070 0 1 {name=l137 lab=TP1}
-C {devices/lab_pin.sym} 80 1100 0 0 {name=l138 lab=VG5}
-C {devices/lab_pin.sym} 120 1100 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 120 1130 0 1 {name=l140 lab=TP2}
+C {devices/lab_pin.sym} 120 1070 0 1 {name=l268 lab=TP1}
+C {devices/lab_pin.sym} 80 1100 0 0 {name=l269 lab=VG5}
+C {devices/lab_pin.sym} 120 1100 0 1 {name=l270 lab=VSS}
+C {devices/lab_pin.sym} 120 1130 0 1 {name=l271 lab=TP2}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=MTP3
-L=20
+L=15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="third tail piece, see MTP1"
+}
+C {devices/lab_pin.sym} 120 1170 0 1 {name=l272 lab=TP2}
+C {devices/lab_pin.sym} 80 1200 0 0 {name=l273 lab=VG5}
+C {devices/lab_pin.sym} 120 1200 0 1 {name=l274 lab=VSS}
+C {devices/lab_pin.sym} 120 1230 0 1 {name=l275 lab=TP3}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=MTP4
+L=15
 W=0.6
 nf=1
 mult=1
@@ -702,50 +911,12 @@ model=nfet_01v8
 spiceprefix=X
 comment="last tail piece, see MTP1"
 }
-C {devices/lab_pin.sym} 120 1170 0 1 {name=l141 lab=TP2}
-C {devices/lab_pin.sym} 80 1200 0 0 {name=l142 lab=VG5}
-C {devices/lab_pin.sym} 120 1200 0 1 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 120 1230 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MSN
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="CMFB sense of OUTN, matched to MSP"
-}
-C {devices/lab_pin.sym} 520 870 0 1 {name=l145 lab=B}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l146 lab=SENN}
-C {devices/lab_pin.sym} 520 900 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 520 930 0 1 {name=l148 lab=TN}
-C {sky130_fd_pr/nfet_01v8.sym} 700 900 0 0 {name=MRN
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-comment="CMFB reference on VCM, matched to MSN"
-}
-C {devices/lab_pin.sym} 720 870 0 1 {name=l149 lab=A}
-C {devices/lab_pin.sym} 680 900 0 0 {name=l150 lab=VCM}
-C {devices/lab_pin.sym} 720 900 0 1 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 720 930 0 1 {name=l152 lab=TN}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l276 lab=TP3}
+C {devices/lab_pin.sym} 80 1300 0 0 {name=l277 lab=VG5}
+C {devices/lab_pin.sym} 120 1300 0 1 {name=l278 lab=VSS}
+C {devices/lab_pin.sym} 120 1330 0 1 {name=l279 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=MTN1
-L=20
+L=15
 W=0.6
 nf=1
 mult=1
@@ -759,12 +930,12 @@ model=nfet_01v8
 spiceprefix=X
 comment="tail of the OUTN pair, matched to MTP1"
 }
-C {devices/lab_pin.sym} 620 970 0 1 {name=l153 lab=TN}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l154 lab=VG5}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l156 lab=TN1}
+C {devices/lab_pin.sym} 620 970 0 1 {name=l280 lab=TN}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l281 lab=VG5}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l282 lab=VSS}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=l283 lab=TN1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MTN2
-L=20
+L=15
 W=0.6
 nf=1
 mult=1
@@ -778,12 +949,31 @@ model=nfet_01v8
 spiceprefix=X
 comment="second tail piece, see MTP1"
 }
-C {devices/lab_pin.sym} 620 1070 0 1 {name=l157 lab=TN1}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l158 lab=VG5}
-C {devices/lab_pin.sym} 620 1100 0 1 {name=l159 lab=VSS}
-C {devices/lab_pin.sym} 620 1130 0 1 {name=l160 lab=TN2}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l284 lab=TN1}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l285 lab=VG5}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l286 lab=VSS}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l287 lab=TN2}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MTN3
-L=20
+L=15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+comment="third tail piece, see MTP1"
+}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l288 lab=TN2}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l289 lab=VG5}
+C {devices/lab_pin.sym} 620 1200 0 1 {name=l290 lab=VSS}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l291 lab=TN3}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MTN4
+L=15
 W=0.6
 nf=1
 mult=1
@@ -797,98 +987,98 @@ model=nfet_01v8
 spiceprefix=X
 comment="last tail piece, see MTP1"
 }
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l161 lab=TN2}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l162 lab=VG5}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l164 lab=VSS}
-C {devices/capa.sym} 0 1420 0 0 {name=CA
+C {devices/lab_pin.sym} 620 1270 0 1 {name=l292 lab=TN3}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l293 lab=VG5}
+C {devices/lab_pin.sym} 620 1300 0 1 {name=l294 lab=VSS}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l295 lab=VSS}
+C {devices/capa.sym} 0 1520 0 0 {name=CA
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="node A runs to five PMOS gates and five drains across the cell"}
-C {devices/lab_pin.sym} 0 1390 0 0 {name=l165 lab=A}
-C {devices/lab_pin.sym} 0 1450 0 0 {name=l166 lab=VSS}
-C {devices/capa.sym} 120 1420 0 0 {name=CB
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l165 lab=A}
+C {devices/lab_pin.sym} 0 1550 0 0 {name=l166 lab=VSS}
+C {devices/capa.sym} 120 1520 0 0 {name=CB
 m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="node B, two gates and three drains"}
-C {devices/lab_pin.sym} 120 1390 0 0 {name=l167 lab=B}
-C {devices/lab_pin.sym} 120 1450 0 0 {name=l168 lab=VSS}
-C {devices/capa.sym} 240 1420 0 0 {name=CXP
+C {devices/lab_pin.sym} 120 1490 0 0 {name=l167 lab=B}
+C {devices/lab_pin.sym} 120 1550 0 0 {name=l168 lab=VSS}
+C {devices/capa.sym} 240 1520 0 0 {name=CXP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="load to cascode, short strap"}
-C {devices/lab_pin.sym} 240 1390 0 0 {name=l169 lab=XP}
-C {devices/lab_pin.sym} 240 1450 0 0 {name=l170 lab=VSS}
-C {devices/capa.sym} 360 1420 0 0 {name=CXN
+C {devices/lab_pin.sym} 240 1490 0 0 {name=l169 lab=XP}
+C {devices/lab_pin.sym} 240 1550 0 0 {name=l170 lab=VSS}
+C {devices/capa.sym} 360 1520 0 0 {name=CXN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="load to cascode, short strap"}
-C {devices/lab_pin.sym} 360 1390 0 0 {name=l171 lab=XN}
-C {devices/lab_pin.sym} 360 1450 0 0 {name=l172 lab=VSS}
-C {devices/capa.sym} 480 1420 0 0 {name=CSP
+C {devices/lab_pin.sym} 360 1490 0 0 {name=l171 lab=XN}
+C {devices/lab_pin.sym} 360 1550 0 0 {name=l172 lab=VSS}
+C {devices/capa.sym} 480 1520 0 0 {name=CSP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="M1 to M5 strap, the only internal node of the differential path"}
-C {devices/lab_pin.sym} 480 1390 0 0 {name=l173 lab=SP}
-C {devices/lab_pin.sym} 480 1450 0 0 {name=l174 lab=VSS}
-C {devices/capa.sym} 600 1420 0 0 {name=CSN
+C {devices/lab_pin.sym} 480 1490 0 0 {name=l173 lab=SP}
+C {devices/lab_pin.sym} 480 1550 0 0 {name=l174 lab=VSS}
+C {devices/capa.sym} 600 1520 0 0 {name=CSN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="M1 to M5 strap, the only internal node of the differential path"}
-C {devices/lab_pin.sym} 600 1390 0 0 {name=l175 lab=SN}
-C {devices/lab_pin.sym} 600 1450 0 0 {name=l176 lab=VSS}
-C {devices/capa.sym} 720 1420 0 0 {name=CFP
+C {devices/lab_pin.sym} 600 1490 0 0 {name=l175 lab=SN}
+C {devices/lab_pin.sym} 600 1550 0 0 {name=l176 lab=VSS}
+C {devices/capa.sym} 720 1520 0 0 {name=CFP
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="joint of the two stacks, short strap"}
-C {devices/lab_pin.sym} 720 1390 0 0 {name=l177 lab=FP}
-C {devices/lab_pin.sym} 720 1450 0 0 {name=l178 lab=VSS}
-C {devices/capa.sym} 840 1420 0 0 {name=CFN
+C {devices/lab_pin.sym} 720 1490 0 0 {name=l177 lab=FP}
+C {devices/lab_pin.sym} 720 1550 0 0 {name=l178 lab=VSS}
+C {devices/capa.sym} 840 1520 0 0 {name=CFN
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="joint of the two stacks, short strap"}
-C {devices/lab_pin.sym} 840 1390 0 0 {name=l179 lab=FN}
-C {devices/lab_pin.sym} 840 1450 0 0 {name=l180 lab=VSS}
-C {devices/capa.sym} 960 1420 0 0 {name=CTP
+C {devices/lab_pin.sym} 840 1490 0 0 {name=l179 lab=FN}
+C {devices/lab_pin.sym} 840 1550 0 0 {name=l180 lab=VSS}
+C {devices/capa.sym} 960 1520 0 0 {name=CTP
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="pair sources to the tail"}
-C {devices/lab_pin.sym} 960 1390 0 0 {name=l181 lab=TP}
-C {devices/lab_pin.sym} 960 1450 0 0 {name=l182 lab=VSS}
-C {devices/capa.sym} 1080 1420 0 0 {name=CTN
+C {devices/lab_pin.sym} 960 1490 0 0 {name=l181 lab=TP}
+C {devices/lab_pin.sym} 960 1550 0 0 {name=l182 lab=VSS}
+C {devices/capa.sym} 1080 1520 0 0 {name=CTN
 m=1
 value=2f
 footprint=1206
 device="ceramic capacitor"
 lvs_ignore=open
 comment="pair sources to the tail"}
-C {devices/lab_pin.sym} 1080 1390 0 0 {name=l183 lab=TN}
-C {devices/lab_pin.sym} 1080 1450 0 0 {name=l184 lab=VSS}
-T {Nodes inside the series stacks (FP1..FP7, FN1..FN7, TP1, TP2, TN1, TN2) are shared diffusion with no wire, so only the junction areas load them.} -20 1480 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1080 1490 0 0 {name=l183 lab=TN}
+C {devices/lab_pin.sym} 1080 1550 0 0 {name=l184 lab=VSS}
+T {The nodes inside the series stacks (FP1..FP7, FN1..FN7, SP1, SN1, TP1..TP3, TN1..TN3) carry no estimated wire load.} -20 1580 0 0 0.25 0.25 {}

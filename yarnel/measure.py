@@ -19,9 +19,9 @@ class MeasurementError(ValueError):
     """The input is garbled or the signal holds no answer."""
 
 
-def _axis(axis, values, name, minimum=2, complex_values=False):
+def _axis(axis, values, name, minimum=2):
     x = np.asarray(axis, dtype=float)
-    y = np.asarray(values, dtype=complex if complex_values else float)
+    y = np.asarray(values, dtype=float)
     if x.ndim != 1 or y.ndim != 1:
         raise MeasurementError(f"{name} and its values must be one-dimensional")
     if x.size != y.size:
@@ -124,47 +124,6 @@ def hd3_dbc(time_s, value, f0_hz, cycles) -> float:
     return 20.0 * math.log10(third / fundamental)
 
 
-def settling_time(time_s, value, rel_tol, t_start=0.0, final=None) -> float:
-    """Time after t_start from which the signal stays within rel_tol of its final value.
-
-    Without ``final`` the final value is the time-weighted mean of the last 10% of the record
-    after t_start. That last part must itself lie within the tolerance, or the signal has not
-    settled. The exit from the tolerance band is interpolated linearly.
-    """
-    t, v = _axis(time_s, value, "time", minimum=3)
-    tolerance = _finite(rel_tol, "rel_tol")
-    if tolerance <= 0:
-        raise MeasurementError("rel_tol must be positive")
-    begin = _finite(t_start, "t_start")
-    if not t[0] <= begin < t[-1]:
-        raise MeasurementError(f"t_start of {begin:g} s lies outside the record")
-
-    # take the final value
-    tail = t >= t[-1] - 0.1 * (t[-1] - begin)
-    if np.count_nonzero(tail) < 2:
-        raise MeasurementError("the last part of the record holds fewer than two points")
-    if final is None:
-        target = float(np.trapezoid(v[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
-    else:
-        target = _finite(final, "final")
-    band = tolerance * abs(target)
-    if band == 0:
-        raise MeasurementError("the final value is zero, so a relative tolerance has no band")
-    if np.max(np.abs(v[tail] - target)) > band:
-        raise MeasurementError("the signal has not settled by the end of the record")
-
-    # find the last exit from the band
-    inside = t >= begin
-    error = v - target
-    outside = np.nonzero(inside & (np.abs(error) > band))[0]
-    if outside.size == 0:
-        return 0.0
-    i = outside[-1]
-    edge = math.copysign(band, error[i])
-    fraction = (error[i] - edge) / (error[i] - error[i + 1])
-    return float(t[i] + fraction * (t[i + 1] - t[i]) - begin)
-
-
 def burst_selectivity_db(amplitudes: Mapping[float, float], pass_hz: float) -> float:
     """20 log10 of the amplitude at pass_hz over the largest amplitude at any other frequency."""
     if not isinstance(amplitudes, Mapping):
@@ -212,55 +171,24 @@ def largest_step_pct(values_in_code_order) -> tuple[float, int]:
     return float(steps[index]), index
 
 
-def worst(figures: Mapping[str, float], sense: str) -> tuple[str, float]:
-    """The worst entry: largest for "max", smallest for "min", largest magnitude for "abs"."""
-    if sense not in ("max", "min", "abs"):
-        raise MeasurementError(f"sense must be max, min or abs, got {sense!r}")
-    if not isinstance(figures, Mapping) or not figures:
-        raise MeasurementError("no figures to choose from")
-    entries = [(name, _finite(value, f"figure {name}")) for name, value in figures.items()]
-    key = {"max": lambda entry: entry[1], "min": lambda entry: -entry[1], "abs": lambda entry: abs(entry[1])}[sense]
-    return max(entries, key=key)
+def q_from_damping(q_anchor, damping, anchor_index, integrator_gm) -> np.ndarray:
+    """Q of every Q code from one measured Q and the damping transconductance of each code.
 
-
-def phase_margin_deg(freq_hz, loop_gain_complex) -> float:
-    """Phase margin at the first frequency where |T| falls through 1.
-
-    T is the loop gain of a negative-feedback loop taken so that it is positive at DC (the loop
-    closes as 1 + T), so a single-pole loop runs from 0 to -90 degrees. The phase is unwrapped
-    from the lowest frequency, and the margin is 180 + angle(T) at the crossing, interpolated on
-    log frequency and log |T|. Raises when the lowest point is not above unity with a phase
-    inside +-90 degrees, or when |T| never falls through 1.
+    Only the damping unit changes with the Q code, so 1/Q = 1/Q_anchor + (D - D_anchor) / g,
+    where D is the damping unit's current per volt of BP and g the integrators' transconductance.
     """
-    f, t = _axis(freq_hz, loop_gain_complex, "frequency", minimum=2, complex_values=True)
-    if np.any(f <= 0):
-        raise MeasurementError("frequencies must be positive")
-    magnitude = np.abs(t)
-    if np.any(magnitude == 0):
-        raise MeasurementError("loop gain is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    if abs(phase[0]) >= 90.0:
-        raise MeasurementError(f"loop gain starts at {phase[0]:.1f} degrees, so it is not negative feedback")
-    if magnitude[0] <= 1.0:
-        raise MeasurementError("|T| starts at or below 1, so it never crosses unity")
+    anchor = _finite(q_anchor, "q_anchor")
+    g = _finite(integrator_gm, "integrator_gm")
+    d = np.asarray(damping, dtype=float)
+    if d.ndim != 1 or d.size < 2 or not np.all(np.isfinite(d)):
+        raise MeasurementError("damping needs two or more finite values in code order")
+    if isinstance(anchor_index, bool) or not isinstance(anchor_index, numbers.Integral) \
+            or not 0 <= anchor_index < d.size:
+        raise MeasurementError(f"anchor index {anchor_index!r} is not a code of the damping values")
+    if not anchor > 0 or not g > 0:
+        raise MeasurementError("the anchor Q and the integrators' transconductance must be positive")
+    inverse = 1.0 / anchor + (d - d[anchor_index]) / g
+    if np.any(inverse <= 0):
+        raise MeasurementError("the damping law gives no positive Q at some code")
+    return 1.0 / inverse
 
-    # find the first crossing
-    falls = np.nonzero((magnitude[:-1] > 1.0) & (magnitude[1:] <= 1.0))[0]
-    if falls.size == 0:
-        raise MeasurementError("|T| never falls through 1 in the data")
-    i = falls[0]
-    level = np.log(magnitude[i : i + 2])
-    fraction = level[0] / (level[0] - level[1])
-    return float(180.0 + phase[i] + fraction * (phase[i + 1] - phase[i]))
-
-
-def mean_over(time_s, value, t0, t1) -> float:
-    """Time-weighted (trapezoid) mean from t0 to t1, with the window edges interpolated."""
-    t, v = _axis(time_s, value, "time")
-    t0, t1 = _window(t0, t1)
-    if t0 < t[0] or t1 > t[-1]:
-        raise MeasurementError(f"window {t0:g} to {t1:g} s runs outside the record")
-    middle = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[middle], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[middle], [np.interp(t1, t, v)]))
-    return float(np.trapezoid(values, times) / (t1 - t0))

@@ -13,6 +13,15 @@ FAILURE = re.compile(r"(^|\s)(error|fatal|simulation interrupted|aborted|"
                      r"timestep too small|singular matrix|no convergence)",
                      re.IGNORECASE)
 
+# Operating-point messages of ngspice that mean gmin and source stepping both failed. The
+# transient fallback that follows can leave the filter in a wrong state, so such a run fails.
+# "Dynamic gmin stepping failed" alone is not among them, because true gmin stepping follows.
+FALLBACK = re.compile(r"true gmin stepping failed|spice3 gmin stepping failed|"
+                      r"source stepping failed|transient op started", re.IGNORECASE)
+
+# A node that the common-mode loops hold within this of VCM; the filter sits about 10 mV low.
+COMMON_MODE_BOUND = 0.040
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -23,6 +32,33 @@ set ngbehavior=hsa
 
 class SimulationError(RuntimeError):
     pass
+
+
+def operating_point_failures(log):
+    """The lines of an ngspice log that show a failed operating point."""
+    return [line.strip() for line in log.splitlines() if FALLBACK.search(line)]
+
+
+def check_log(log):
+    """Raise on any sign of a failed run or a failed operating point in an ngspice log."""
+    if not log.strip():
+        raise SimulationError("the ngspice log is empty")
+    for line in log.splitlines():
+        if FAILURE.search(line) and "warning" not in line.lower():
+            raise SimulationError(line.strip())
+    failures = operating_point_failures(log)
+    if failures:
+        raise SimulationError(f"the operating point failed: {'; '.join(failures[:3])}")
+
+
+def check_common_mode(values, bound=COMMON_MODE_BOUND):
+    """Raise unless every common-mode error in values (volts) lies within bound of VCM."""
+    if not values:
+        raise SimulationError("no common-mode figure to check")
+    for name, value in values.items():
+        if not math.isfinite(value) or abs(value) > bound:
+            raise SimulationError(f"{name} is {value * 1e3:.1f} mV from VCM, beyond {bound * 1e3:g} mV, "
+                                  "so the filter is not at its operating point")
 
 
 def environment():
@@ -64,7 +100,6 @@ def includes(header, netlist):
     """Include lines shared by every deck of a command bench."""
     files = [header, netlist,
              ROOT / "spice" / "yarnel_codes.spice",
-             ROOT / "spice" / "yarnel_core.spice",
              ROOT / "spice" / "yarnel.spice",
              ROOT / "spice" / "transducer.spice",
              ROOT / "benches" / "fixture.spice"]
@@ -91,9 +126,10 @@ def run(folder, name, title, body, header, netlist, at=None):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{deck} exited {done.returncode}; see {name}.log")
-    for line in log.splitlines():
-        if FAILURE.search(line) and "warning" not in line.lower():
-            raise SimulationError(f"{deck}: {line.strip()}")
+    try:
+        check_log(log)
+    except SimulationError as error:
+        raise SimulationError(f"{deck}: {error}") from None
     return log
 
 
@@ -142,12 +178,12 @@ def local_environment(folder, process="tt", vdd=1.8, temp=27):
         raise SimulationError(f"the SKY130 models are not at {library}")
     header = folder / "header.spice"
     header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
-    cells = ["yarnel_ota", "yarnel_bias", "yarnel_qdac", "yarnel_buf"]
+    paths = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("yarnel_bias", "yarnel_qdac", "yarnel_buf")]
+    paths.append(ROOT / "build" / "lvs" / "yarnel_core.spice")
     parts = []
-    for cell in cells:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    for path in paths:
         if not path.exists():
-            raise SimulationError(f"{path} is missing; run make netlists")
+            raise SimulationError(f"{path} is missing; run make netlists lvs-netlists")
         parts.append(path.read_text())
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(parts))

@@ -4,10 +4,16 @@ from __future__ import annotations
 
 import math
 import numbers
+import re
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 from typing import Callable, Iterable, Sequence
 
 import numpy as np
+
+DESIGN_FILE = Path(__file__).with_name("design.toml")
+CODES_FILE = Path(__file__).resolve().parents[1] / "spice" / "yarnel_codes.spice"
 
 
 class TrimError(Exception):
@@ -19,6 +25,42 @@ class TrimError(Exception):
     def __init__(self, message: str, measurements: Iterable["Measurement"] = ()):
         super().__init__(message)
         self.measurements = tuple(measurements)
+
+
+def design_constants(design_file: Path = DESIGN_FILE, codes_file: Path = CODES_FILE) -> dict:
+    """The trim constants of this macro.
+
+    The reset codes come from the file that the netlists read, and the DAC laws and the unit's
+    DC gain from the design file. Raises ValueError when either is missing or garbled.
+    """
+    constants = {}
+    try:
+        text = Path(codes_file).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the reset codes: {error}") from None
+    for name, key in (("f0_reset", "f0_reset_code"), ("q_reset", "q_reset_code")):
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0]):
+            raise ValueError(f"{codes_file} must set {name} once to a whole number")
+        constants[key] = int(found[0])
+
+    try:
+        design = tomllib.loads(Path(design_file).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the design constants: {error}") from None
+    for section, key in (("f0_dac", "n0"), ("f0_dac", "alpha"), ("q_dac", "n0q"), ("q_dac", "beta"), ("unit", "a_vo")):
+        value = design.get(section, {}).get(key)
+        if not _number(value) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{design_file} needs a positive number {section}.{key}, not {value!r}")
+        constants[key] = float(value)
+    return constants
+
+
+def _number(value) -> bool:
+    return isinstance(value, numbers.Real) and not isinstance(value, (bool, np.bool_))
+
+
+DESIGN = design_constants()
 
 
 @dataclass(frozen=True)
@@ -35,19 +77,19 @@ class TrimSettings:
     q_limits: tuple[float, float] = (7.2, 8.8)
 
     # f0 DAC, f0 proportional to (n0 + code) ** alpha
-    n0: float = 72.0
-    alpha: float = 1.0
-    f0_reset_code: int = 24
+    n0: float = DESIGN["n0"]
+    alpha: float = DESIGN["alpha"]
+    f0_reset_code: int = DESIGN["f0_reset_code"]
     f0_codes: int = 64
 
     # Q DAC, gQ proportional to (n0q + code) ** beta
-    n0q: float = 30.0
-    beta: float = 1.0
-    q_reset_code: int = 16
+    n0q: float = DESIGN["n0q"]
+    beta: float = DESIGN["beta"]
+    q_reset_code: int = DESIGN["q_reset_code"]
     q_codes: int = 32
 
     # DC gain of one transconductor unit
-    a_vo: float = 100.0
+    a_vo: float = DESIGN["a_vo"]
 
     # The weighted fit's largest relative residual reached 0.09 with 0.1 dB rms reading errors
     # over 20000 trials at any f0 from 1.5 to 2.6 MHz, and a reading doubled or halved away
@@ -75,6 +117,14 @@ class TrimSettings:
     q_prediction_floor: float = 0.10
     q_prediction_slope: float = 0.5
 
+    # Spread of one estimate at the stated reading accuracy (0.1 dB rms) near target. A final
+    # estimate must clear each limit by guard_sigmas of it, or by guard_sigmas / sqrt(2) for the
+    # mean of two readings at the same codes, so that a part at a DAC end whose true value lies
+    # just outside a limit is not accepted on a lucky reading.
+    f0_estimate_sigma: float = 0.0014
+    q_estimate_sigma: float = 0.014
+    guard_sigmas: float = 3.0
+
     # With 0.1 dB rms errors, parts across the design range took six or fewer. A Q law 50%
     # steeper than assumed settles in a damped swing and took up to nine, so 12 leaves margin.
     max_measurements: int = 12
@@ -91,6 +141,8 @@ class TrimSettings:
             raise ValueError("reset codes must lie inside the DAC ranges")
         if self.alpha <= 0 or self.beta <= 0 or self.a_vo <= 0 or self.max_measurements < 1:
             raise ValueError("alpha, beta, a_vo and max_measurements must be positive")
+        if self.f0_estimate_sigma < 0 or self.q_estimate_sigma < 0 or self.guard_sigmas < 0:
+            raise ValueError("estimate spreads and guard_sigmas must not be negative")
 
 
 @dataclass(frozen=True)
@@ -168,10 +220,6 @@ def fit_bandpass(frequencies_hz: Sequence[float], gains: Sequence[float], weight
     f0_hz = 1e6 * (c / b) ** 0.25
     q = math.sqrt(root / peak_inverse)
     return BandpassFit(f0_hz, q, 1.0 / math.sqrt(peak_inverse), (float(a), float(b), float(c)), largest)
-
-
-def _number(value) -> bool:
-    return isinstance(value, numbers.Real) and not isinstance(value, (bool, np.bool_))
 
 
 def parse_readings(readings, settings: TrimSettings) -> tuple[np.ndarray, np.ndarray]:
@@ -354,11 +402,38 @@ def _run(tester: _Tester, settings: TrimSettings) -> TrimResult:
             "Q", before, predicted, last.fit.q, settings.q_prediction_floor, settings.q_prediction_slope
         )
 
-    # accept the last measurement
+    # accept inside the guarded limits, or measure once more at the same codes
+    f0_hz, q = last.fit.f0_hz, last.fit.q
+    _check_final(settings, f0_hz, q)
+    if not _guarded(settings, f0_hz, q, 1.0):
+        again = tester.take(f0_code, q_code)
+        f0_hz = math.sqrt(f0_hz * again.fit.f0_hz)
+        q = 0.5 * (q + again.fit.q)
+        if not _guarded(settings, f0_hz, q, math.sqrt(0.5)):
+            raise TrimError(
+                f"final f0 of {f0_hz / 1e6:.4f} MHz and Q of {q:.3f} (mean of two readings at codes"
+                f" {f0_code}, {q_code}) lie within the estimate's error of a limit"
+            )
+    return TrimResult(f0_code, q_code, f0_hz, q, tuple(tester.measurements))
+
+
+def _margins(settings: TrimSettings, scale: float) -> tuple[float, float]:
+    return (settings.guard_sigmas * settings.f0_estimate_sigma * scale,
+            settings.guard_sigmas * settings.q_estimate_sigma * scale)
+
+
+def _guarded(settings: TrimSettings, f0_hz: float, q: float, scale: float) -> bool:
+    f0_margin, q_margin = _margins(settings, scale)
     low, high = settings.f0_limits_hz
-    if not low <= last.fit.f0_hz <= high:
-        raise TrimError(f"final f0 of {last.fit.f0_hz / 1e6:.4f} MHz is outside {low / 1e6:g} to {high / 1e6:g} MHz")
+    f0_inside = low * (1 + f0_margin) <= f0_hz <= high * (1 - f0_margin)
     low, high = settings.q_limits
-    if not low <= last.fit.q <= high:
-        raise TrimError(f"final Q of {last.fit.q:.3f} is outside {low:g} to {high:g}")
-    return TrimResult(f0_code, q_code, last.fit.f0_hz, last.fit.q, tuple(tester.measurements))
+    return f0_inside and low * (1 + q_margin) <= q <= high * (1 - q_margin)
+
+
+def _check_final(settings: TrimSettings, f0_hz: float, q: float):
+    low, high = settings.f0_limits_hz
+    if not low <= f0_hz <= high:
+        raise TrimError(f"final f0 of {f0_hz / 1e6:.4f} MHz is outside {low / 1e6:g} to {high / 1e6:g} MHz")
+    low, high = settings.q_limits
+    if not low <= q <= high:
+        raise TrimError(f"final Q of {q:.3f} is outside {low:g} to {high:g}")

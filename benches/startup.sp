@@ -1,0 +1,78 @@
+yarnel start-up from a 1 us and a 1 ms supply ramp
+
+.include $ROOT/spice/yarnel_codes.spice
+.include $ROOT/spice/yarnel.spice
+.include $ROOT/spice/transducer.spice
+.include $ROOT/benches/fixture.spice
+.options num_threads=1
+
+* KLU stalled on a time step near 0.14 V of supply during the 1 ms ramp; Sparse does not
+.options sparse
+
+.param f0code={f0_reset} qcode={q_reset} rise=1u
+
+* one supply, with a 0 V ammeter on the bias block and on the Q DAC
+Vsup vsup 0 pwl(0 0 {rise} {vdd})
+Rsup vsup vdd 1
+Vbias vdd vdd_bias 0
+Vqdac vdd vdd_qdac 0
+
+xblocks inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0
++ bpp bpn lpp lpn bpp bpn lpp lpn vg5 vg5 vg5q vg5q
++ vdd_bias vdd_qdac vdd vdd 0 yarnel_blocks
+xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel_pins f0code={f0code} qcode={qcode}
+xload outp outn yarnel_load
+
+* transducer with its capacitors discharged and no signal
+xtransducer inp inn inn yarnel_transducer
+
+* Each signal that the signal path needs must stay within 1% of its final value (the mean
+* of the last 6 us) from the settling time on. The record runs 60 us past the ramp, and a
+* signal still outside the band in its last 6 us has not settled, which fails the run.
+.control
+set worst = 0
+foreach ramp 1u 1m
+  alterparam rise = $ramp
+  reset
+  if $ramp = 1u
+    tran 50n 61u 0 50n uic
+    let rise = 1e-6
+  else
+    tran 1u 1.06m 0 1u uic
+    let rise = 1e-3
+  end
+  let stop = rise + 60e-6
+  let i_bias = i(vbias)
+  let i_qdac = i(vqdac)
+  let i_supply = -i(vsup)
+  let v_cm = v(xblocks.vcm)
+  let v_g5 = v(vg5)
+  let v_g5q = v(vg5q)
+  let v_cmi = v(xblocks.vcmi)
+  let v_pins = (v(inp) + v(inn)) / 2
+  let v_bp = (v(bpp) + v(bpn)) / 2
+  let v_lp = (v(lpp) + v(lpn)) / 2
+  let v_out = (v(outp) + v(outn)) / 2
+  foreach signal i_bias i_qdac i_supply v_cm v_g5 v_g5q v_cmi v_pins v_bp v_lp v_out
+    let x = $signal
+    let tail = stop - 6e-6
+    meas tran final avg x from=$&tail to=$&stop
+    let outside = abs(x / final - 1) gt 0.01
+    let last = vecmax(outside * time)
+    if last > tail
+      echo "Error: $signal has not settled within 1% by the end of the $ramp ramp record"
+    end
+    let settle = last - rise
+    if settle < 0
+      let settle = 0
+    end
+    let settle_us = settle * 1e6
+    echo "settle_{$signal}_{$ramp}_us = $&settle_us"
+    if settle_us > $worst
+      set worst = "$&settle_us"
+    end
+  end
+end
+echo "settle_us = $worst"
+.endc
+.end
