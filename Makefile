@@ -6,15 +6,15 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lvs-netlists crossings main test pytest signoff clean
+.PHONY: all setup netlists lvs-netlists layout extract pictures crossings main test pytest signoff clean
 
-all: netlists lvs-netlists
+all: netlists lvs-netlists layout
 
 netlists: $(NETLISTS)
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # netlist each leaf cell as a subcircuit; xschem exits 0 even when it writes nothing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -33,11 +33,36 @@ build/lvs/yarnel_core.spice: build/lvs/yarnel_ota.spice spice/yarnel_core.spice
 
 lvs-netlists: build/lvs/yarnel_core.spice
 
-main: netlists lvs-netlists
+# layout from the Magic scripts; the core reads the unit's cell
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/yarnel_ota.gds: layout/yarnel_ota.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/yarnel_ota.tcl </dev/null
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+build/layout/yarnel_core.gds: layout/yarnel_core.tcl build/layout/yarnel_ota.gds
+	$(MAGIC) layout/yarnel_core.tcl </dev/null
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+layout: build/layout/yarnel_core.gds
+
+# pictures of the layout for the documents, through KLayout
+PYTHON_EXE ?= python3
+
+pictures: layout
+	$(PYTHON_EXE) layout/png.py build/layout/yarnel_ota.gds doc/layout_ota.png
+	$(PYTHON_EXE) layout/png.py build/layout/yarnel_core.gds doc/layout_core.png
+
+# the core extracted with capacitance, as the sign-off run simulates it
+extract: lvs-netlists layout
+	signoff extract signoff/core.toml yarnel_core
+
+main: netlists extract
 	$(PYTHON) benches/main.py
 
 # block benches at the crossings of the ranges, once, outside CI
-crossings: netlists lvs-netlists
+crossings: netlists lvs-netlists layout
 	$(PYTHON) benches/crossings.py
 
 pytest:
@@ -46,13 +71,13 @@ pytest:
 # each configuration in turn, with its time; every one runs even when an earlier one fails
 CONFIGS = $(wildcard signoff/*.toml)
 
-signoff: netlists lvs-netlists
+signoff: netlists lvs-netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  start=$$(date +%s); signoff run $$config || status=1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-test: netlists lvs-netlists pytest signoff
+test: netlists lvs-netlists layout pytest signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""The macro at typical, schematic: its response at the reset codes and the burst selectivity."""
+"""The macro at typical, core extracted: its response at the reset codes and the burst selectivity."""
 
 import pathlib
 import sys
@@ -33,7 +33,7 @@ def main():
     axes.semilogx(curve[:, 0] / 1e6, [benchlib.db(value) for value in curve[:, 1]])
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title(f"yarnel at tt, reset codes (schematic): f0 {f0 / 1e6:.3f} MHz, Q {q:.2f}")
+    axes.set_title(f"yarnel at tt, reset codes (extracted core): f0 {f0 / 1e6:.3f} MHz, Q {q:.2f}")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(folder / "response.png")

@@ -169,7 +169,7 @@ def table(path, columns):
 
 
 def local_environment(folder, process="tt", vdd=1.8, temp=27):
-    """Header and netlist for a run outside signoff (the main job)."""
+    """Header and netlist for a run outside signoff (the main job), on the extracted core."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
@@ -179,11 +179,11 @@ def local_environment(folder, process="tt", vdd=1.8, temp=27):
     header = folder / "header.spice"
     header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
     paths = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("yarnel_bias", "yarnel_qdac", "yarnel_buf")]
-    paths.append(ROOT / "build" / "lvs" / "yarnel_core.spice")
+    paths.append(ROOT / "build" / "extracted" / "yarnel_core.spice")
     parts = []
     for path in paths:
         if not path.exists():
-            raise SimulationError(f"{path} is missing; run make netlists lvs-netlists")
+            raise SimulationError(f"{path} is missing; run make netlists and make extract")
         parts.append(path.read_text())
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(parts))

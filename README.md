@@ -22,7 +22,7 @@ only.
                | servo     |                                  | VG5Q
                +-----------+                                  |
         VCMI |   | VCM, VG5 (every unit)                      |
-     200 k   |   |                                            |
+      36 k   |   |                                            |
  INP o--+----+-> [Gin x1] ---+                   +---- [GQ x1] damping
  INN o--+                    v                   v        |
                     BP node, 4 pF per side <------+-------+
@@ -36,35 +36,10 @@ only.
 
 ## Results
 
-The figures below are from one `signoff run signoff/yarnel.toml`, named in the
-table, on the schematic with junction areas and estimated wire loads. No
-figure comes from an extracted layout yet, because the core is not drawn.
-
-| Row | Specification | Worst figure | tt | slow | fast | From |
-|---|---|---|---|---|---|---|
-| function_tt | 18 dB or more at tt, reset codes | 21.19 dB | 21.19 | | | schematic |
-| function | 12 dB or more after trim | 20.56 dB | 21.46 | 20.56 | 21.07 | schematic |
-| f0_trimmed | 1.96 to 2.04 MHz | 2.0068 MHz | 1.9949 | 2.0025 | 2.0068 | schematic |
-| q_trimmed | 7.2 to 8.8 | 7.846 | 7.921 | 8.000 | 7.846 | schematic |
-| f0_drift | 10% or less | 3.83% | 3.32 | 2.87 | 3.83 | schematic |
-| offset | 30 mV or less, mean + 3 sigma | 11.0 mV | 10.4 | 11.0 | 10.1 | schematic, 30 seeds |
-| hd3 | -35 dBc or less | -59.1 dBc | -61.2 | -59.1 | -61.8 | schematic |
-| power | 500 uW or less at tt | 284 uW | 284 | | | schematic |
-| loop_stability | 45 degrees or more | 56.9 deg | 61.1 | 65.4 | 56.9 | schematic |
-| startup | 20 us or less | 14.6 us | 13.6 | 14.6 | 12.9 | schematic |
-| f0_step | 1.5% or less | 1.37% | 1.22 | 1.28 | 1.37 | schematic |
-| q_step | 5% or less | 4.30% | 3.95 | 4.30 | 3.74 | schematic |
-| model_f0 | 2% or less | not built | | | | |
-
-The run is `bash .ci/run` in a clean clone of commit 25d192c (SIGNOFF OPEN,
-22 minutes on 8 cores), at tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R
-and C) and fast (ff, 1.98 V, 85 C, low R and C). The trim rows are taken at
-27 C and 1.8 V on each process corner, and f0_drift is the worst of the six
-supply and temperature points of each corner with the trimmed codes held. The
-stretch rows are met too: HD3 is -59.1 dBc against -42 dBc and the drift 3.83%
-against 5%. The power bench splits the 284 uW at tt into 93 uA for the core,
-35 uA for the buffer, 24 uA for the bias and 6 uA for the Q DAC. The planted
-fault is caught. model_f0 is open because the Verilog-A model is not built.
+Every row of `signoff/yarnel.toml` is simulated with the core drawn and
+extracted with capacitance, and the other blocks from their schematics with
+junction areas and estimated wire loads. Run `make setup test` for the figures;
+the run prints every row with its figure at each corner.
 
 Rows that are not met are listed with their best figure and reason in
 `signoff/pending`, which CI prints.
@@ -73,26 +48,28 @@ Rows that are not met are listed with their best figure and reason in
 
 | Pin | Dir | Function |
 |---|---|---|
-| INP, INN | in | transducer, AC-coupled, biased inside to VCMI through 200 kohm |
+| INP, INN | in | transducer, AC-coupled, biased inside to VCMI through 36 kohm (33 to 38 kohm over the corners) |
 | OUTP, OUTN | out | bandpass output to the comparator, about 0.3 V common mode |
 | F0_5 .. F0_0 | in | f0 trim code, CMOS levels, static (F0_5 is the MSB) |
 | Q_4 .. Q_0 | in | Q trim code, CMOS levels, static (Q_4 is the MSB) |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 Before any trim the pins must hold the reset codes, which are also the codes of
-every untrimmed figure: f0 code 28 and Q code 21 (`spice/yarnel_codes.spice`).
-The f0 reset code is the code nearest 2.00 MHz at typical, and the Q reset code
-the one nearest Q = 8 at typical with the filter's losses.
+every untrimmed figure: f0 code 28 and Q code 19 (`spice/yarnel_codes.spice`).
+They are the codes nearest 2.00 MHz and Q = 8 on the macro with its core
+extracted, at typical (steps bench). The start-up figure covers 20 pF from each
+input pin to ground and the transducer's 1 nF across the pins. Through the
+production tester's 10 nF coupling capacitors the pins need about 1.7 ms.
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3.11 and the
-`signoff` command, which is the project's sign-off. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen,
+KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
-Run the main job, the macro at typical with its response written to
-`build/main/response.png`:
+Run the main job, the macro at typical with its core drawn and extracted, and
+its response written to `build/main/response.png`:
 
     make setup main
 
@@ -101,7 +78,24 @@ Pass the tests (pytest, then `signoff run` on every configuration in
 
     make setup test
 
-![response at typical](doc/response.png)
+![response at typical, extracted core](doc/response.png)
+
+Other targets: `make layout` draws the unit and the core, `make extract`
+extracts the core, `make pictures` writes the layout pictures in `doc/`, and
+`make crossings` runs each block's testbench at the crossings of the supply,
+temperature and process ranges (outside CI; results in `doc/crossings.rst`).
+
+## Layout
+
+The core (18 units and 16 MIM units of 1 pF) is drawn by `layout/yarnel_ota.tcl`
+and `layout/yarnel_core.tcl` with the PDK's device generators. Each unit has its
+halves in common centroid with dummies at the row ends, and the MIM units of each
+node are placed so that its two sides share a centroid. The core is clean in
+Magic's full rules and the PDK's KLayout deck, matches its netlist in LVS, and is
+simulated from its extraction with capacitance in every row of the macro. Its
+configuration of kind analog is `signoff/core.toml`; see `doc/core.rst`.
+
+![core layout](doc/layout_core.png)
 
 ## Layout of the project
 
@@ -109,12 +103,16 @@ Pass the tests (pytest, then `signoff run` on every configuration in
 |---|---|
 | xschem/ | leaf cells: yarnel_ota, yarnel_bias and yarnel_qdac (both typed out by gen_bias.py), yarnel_buf |
 | spice/ | hand-written levels above: yarnel_core, yarnel, the transducer model and the reset codes |
-| benches/ | ngspice decks and command benches, one for each row |
-| yarnel/ | Python package: trim procedure, measurements, bench helpers |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest, and the planted faults in tests/faults/ |
-| doc/ | block notes, trim procedure, design review, design failures |
+| layout/ | Magic scripts of the unit and the core, and the layout picture script |
+| benches/ | ngspice decks and command benches, one for each row, and the crossings script |
+| yarnel/ | Python package: trim procedure and its constants, measurements, bench helpers |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | pytest, test inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | block notes, trim procedure, design review, design failures, crossings |
 
 The production trim procedure is in `doc/trim_procedure.rst`, the blocks'
-notes in `doc/ota.rst` and `doc/bias.rst`, the review of the plan in
-`doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
+notes in `doc/ota.rst`, `doc/bias.rst` and `doc/core.rst`, the reviews in
+`doc/design_review.rst`, the failures met on the way in `doc/failures.rst` and
+the crossings in `doc/crossings.rst`.
+
+The macro has no logic: the trim codes are static pins.
