@@ -6,8 +6,13 @@ yarnel start-up from a 1 us and a 1 ms supply ramp
 .include $ROOT/benches/fixture.spice
 .options num_threads=1
 
-* KLU stalled on a time step near 0.14 V of supply during the 1 ms ramp; Sparse does not
-.options sparse
+* KLU stalled on a time step near 0.14 V of supply during the 1 ms ramp; Sparse does not.
+* Trapezoidal integration left a ringing from one time point to the next on the bias block's
+* supply current at slow (0.3% here, over 1% at the last point of the record) that never
+* decays; Gear integration does not ring. Its damping acts on modes near the time step, far
+* faster than the settling judged here; the loops themselves are judged by stability.sp
+* with trapezoidal integration.
+.options sparse method=gear
 
 .param f0code={f0_reset} qcode={q_reset} rise=1u
 

@@ -131,7 +131,8 @@ drc     pass    Magic's full rules and the kit's KLayout deck, no errors
 lvs     pass    the flattened core against ``build/lvs/yarnel_core.spice``
 pex     pass    extracted netlist with capacitance (``parasitics = "c"``)
 faults  pass    ``tests/faults/g1_vg5_on_vg5q.patch``, caught by lvs
-spec    fail    ``node_parasitic``, see below
+spec    open    ``node_parasitic`` is missed and listed in ``signoff/pending``;
+                ``bp_balance`` and ``lp_balance`` (within 10 fF) are met
 ======  ======  ==============================================================
 
 The planted fault lands the VG5 trunk of the first G1 column on the VG5Q bus.
@@ -175,9 +176,10 @@ extracted, fast     565.5   569.5   479.5   479.3   -4.1   0.2
 The schematic rows come from ``signoff sim signoff/core.toml core_cap
 --schematic --corner`` at each corner (the LVS netlist, without the
 ``Cwire`` estimates) and the extracted rows from ``signoff run
-signoff/core.toml``. The row ``node_parasitic`` (at most 300 fF) is therefore
-missed by 270 fF on the extracted core, while the two sides of each node
-agree within 6 fF at every corner.
+signoff/core.toml``. The row ``node_parasitic`` (at most 300 fF, the plan's
+budget) is therefore missed by 270 fF on the extracted core, and the devices
+alone come within 11 fF of it, so no layout of this unit can meet it. The two
+sides of each node agree within 6 fF at every corner.
 
 The devices account for 289 fF (BP) and 248 fF (LP), so the wiring adds about
 278 fF to a BP side and 230 fF to an LP side. Summing the extracted coupling

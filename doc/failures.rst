@@ -171,3 +171,18 @@ Node capacitance bench
    replica (VCM 0.76 V), so the sources hang on a buffered copy, and VCM is held
    at AC ground so that uneven coupling into it cannot move the held nodes.
 
+
+Start-up record at slow
+   The first run of the full sign-off at slow (-40 C, 1.62 V) found the bias
+   block's supply current ringing from one time point to the next, 0.3% through
+   the record and over 1% at its last point, so the start-up bench judged it
+   unsettled. The ringing is the trapezoidal rule's and never decays. The
+   start-up deck integrates with Gear's method, which does not ring: 11.2 us at
+   slow (startup bench, extracted core). The stability deck keeps the
+   trapezoidal rule, whose lack of damping it needs.
+
+Memory of the code sweeps
+   The unit block deck of the steps bench ran 160 AC analyses in one ngspice
+   process and kept every plot, 5.5 GB by the end; with other runs beside it
+   the kernel killed it. Each analysis now prints its figures and destroys its
+   plots.

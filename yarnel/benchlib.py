@@ -194,7 +194,8 @@ def unit_block(folder, header, netlist, points, at=None):
         control += ["ac lin 1 2meg 2meg",
                     f"let g_{index} = abs(i(vgop) - i(vgon))",
                     f"let d_{index} = abs(real(i(vqbp) - i(vqbn)))",
-                    f'echo "g_{index} = $&g_{index}"', f'echo "d_{index} = $&d_{index}"']
+                    f'echo "g_{index} = $&g_{index}"', f'echo "d_{index} = $&d_{index}"',
+                    "destroy all"]
     body = ("Vsup vdd 0 {vdd}\n" + UNIT_BLOCK
             + ".include " + str(sim.ROOT / "build" / "xschem" / "yarnel_ota.spice") + "\n"
             + pin_sources("du") + "\n.control\n" + "\n".join(control) + "\n.endc")
@@ -213,10 +214,11 @@ def anchors(folder, header, netlist, points, at=None):
     control = []
     for index, (f0_code, q_code) in enumerate(points):
         control += set_codes("dm", f0_code, q_code, vdd)
-        control += ["ac dec 1000 0.8meg 5meg", "let gain = mag(v(outp) - v(outn))",
+        control += ["save outp outn cmbp cmlp", "ac dec 1000 0.8meg 5meg", "let gain = mag(v(outp) - v(outn))",
                     f"wrdata anchor_{index}.txt gain",
                     f"let cm_bp_{index} = real(v(cmbp)[0])", f"let cm_lp_{index} = real(v(cmlp)[0])",
-                    f'echo "cm_bp_{index} = $&cm_bp_{index}"', f'echo "cm_lp_{index} = $&cm_lp_{index}"']
+                    f'echo "cm_bp_{index} = $&cm_bp_{index}"', f'echo "cm_lp_{index} = $&cm_lp_{index}"',
+                    "destroy all"]
     body = ("Vsup vsup 0 {vdd}\nRsup vsup vdd 1\n"
             "xdut inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel\n"
             "xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 "
