@@ -18,18 +18,22 @@ def main():
         return 2
     end = int(sys.argv[1])
     header, netlist, folder = sim.environment()
-    _, q_reset = sim.reset_codes()
+    f0_reset, q_reset = sim.reset_codes()
 
-    # unit block at every carry of both DACs, then the macro at the end code
-    f0_codes = sorted(set(CARRIES) | {end})
+    # unit block at every carry of both DACs, then the macro at both ends and the reset code,
+    # whose f0 carry the law of f0 against g (see measure.f0_from_gm)
+    f0_codes = sorted(set(CARRIES) | {0, f0_reset, 63})
     q_codes = sorted(set(code for code in CARRIES if code < 32) | {q_reset})
     points = [(code, q_reset) for code in f0_codes] + [(end, code) for code in q_codes]
     g, damping = benchlib.unit_block(folder, header, netlist, points, at=TRIM_POINT)
-    (f0, q), = benchlib.anchors(folder, header, netlist, [(end, q_reset)], at=TRIM_POINT)
+    ends = (0, f0_reset, 63)
+    macro = benchlib.anchors(folder, header, netlist, [(code, q_reset) for code in ends], at=TRIM_POINT)
+    f0, q = macro[ends.index(end)]
 
-    # steps on both sides of each carry
+    # f0 steps on both sides of each carry
     g_of = dict(zip(f0_codes, g))
-    f0_steps = {code: abs(g_of[code + 1] / g_of[code] - 1) * 100 for code in CARRIES if code + 1 in g_of}
+    law, below, above = measure.f0_from_gm(g_of, {code: value[0] for code, value in zip(ends, macro)}, f0_reset)
+    f0_steps = {code: abs(law[code + 1] / law[code] - 1) * 100 for code in CARRIES if code + 1 in law}
     d_of = dict(zip(q_codes, damping[len(f0_codes):]))
     law = measure.q_from_damping(q, [d_of[code] for code in q_codes], q_codes.index(q_reset), 8 * g_of[end])
     q_of = dict(zip(q_codes, law))
@@ -38,6 +42,8 @@ def main():
         print(f"  f0 step {code} to {code + 1}: {step:.4f}%")
     for code, step in q_steps.items():
         print(f"  Q step {code} to {code + 1} at f0 code {end}: {step:.4f}%")
+    print(f"f0_exponent_below_reset = {below:.4f}")
+    print(f"f0_exponent_above_reset = {above:.4f}")
     print(f"q_end = {q:.4f}")
     print(f"f0_step_pct = {max(f0_steps.values()):.4f}")
     print(f"q_step_pct = {max(q_steps.values()):.4f}")

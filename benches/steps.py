@@ -10,9 +10,11 @@ from yarnel import benchlib, measure, sim  # noqa: E402
 F0_CODES = 64
 Q_CODES = 32
 
-# The f0 law of the unit block may miss the macro's f0 at a code end by this much, and its Q
-# step at Q code 0, where the Q steps are largest, may miss the macro's step by this much.
-F0_LAW_TOLERANCE_PCT = 1.0
+# The f0 law, exact at codes 0, reset and 63, may miss the macro's f0 at a code halfway
+# between them by this much (0.2% over half a segment bounds the error of a step near
+# 0.03 points), and the Q law's step at Q code 0, where the Q steps are largest, may miss
+# the macro's step by this much.
+F0_LAW_TOLERANCE_PCT = 0.2
 Q_STEP_TOLERANCE_PCT = 0.25
 
 
@@ -26,13 +28,19 @@ def main():
     points = [(code, q_reset) for code in range(F0_CODES)]
     points += [(f0_code, code) for f0_code in q_at for code in range(Q_CODES)]
     g, damping = benchlib.unit_block(folder, header, netlist, points)
+    checks = (f0_reset // 2, (f0_reset + F0_CODES) // 2)
     anchor_points = [(f0_reset, q_reset), (0, q_reset), (63, q_reset), (f0_reset, 0), (f0_reset, 1)]
+    anchor_points += [(code, q_reset) for code in checks]
     anchor = benchlib.anchors(folder, header, netlist, anchor_points)
 
-    # f0 of every code, scaled from the macro at the reset code
-    f0 = [value * anchor[0][0] / g[f0_reset] for value in g[:F0_CODES]]
+    # f0 of every code from g, through the macro's f0 at codes 0, reset and 63
+    law, below, above = measure.f0_from_gm(
+        dict(enumerate(g[:F0_CODES])), {f0_reset: anchor[0][0], 0: anchor[1][0], 63: anchor[2][0]}, f0_reset)
+    f0 = [law[code] for code in range(F0_CODES)]
     f0_step, f0_where = measure.largest_step_pct(f0)
-    law_f0 = [(f0[0] / anchor[1][0] - 1) * 100, (f0[63] / anchor[2][0] - 1) * 100]
+    law_f0 = [(f0[code] / anchor[5 + index][0] - 1) * 100 for index, code in enumerate(checks)]
+    print(f"f0_exponent_below_reset = {below:.4f}")
+    print(f"f0_exponent_above_reset = {above:.4f}")
     for code in range(F0_CODES):
         print(f"  f0 code {code:2d}: {f0[code] / 1e6:.4f} MHz")
     print(f"f0_code0_mhz = {f0[0] / 1e6:.5f}")
@@ -41,8 +49,8 @@ def main():
     print(f"f0_below_reset_mhz = {f0[f0_reset - 1] / 1e6:.5f}")
     print(f"f0_reset_mhz = {anchor[0][0] / 1e6:.5f}")
     print(f"f0_above_reset_mhz = {f0[f0_reset + 1] / 1e6:.5f}")
-    print(f"f0_law_error_code0_pct = {law_f0[0]:.3f}")
-    print(f"f0_law_error_code63_pct = {law_f0[1]:.3f}")
+    for code, error in zip(checks, law_f0):
+        print(f"f0_law_error_code{code}_pct = {error:.3f}")
 
     # Q of every Q code: the macro's Q at the reset Q code, and the change of damping
     # against the eight integrator units of the first integrator
@@ -70,7 +78,8 @@ def main():
 
     # judge the laws before their steps count
     if max(abs(error) for error in law_f0) > F0_LAW_TOLERANCE_PCT:
-        print(f"the f0 law misses the macro by more than {F0_LAW_TOLERANCE_PCT}% at a code end", file=sys.stderr)
+        print(f"the f0 law misses the macro by more than {F0_LAW_TOLERANCE_PCT}% between its anchors",
+              file=sys.stderr)
         return 1
     if abs(law_step - macro_step) > Q_STEP_TOLERANCE_PCT:
         print(f"the Q law's step at Q code 0 misses the macro's by more than {Q_STEP_TOLERANCE_PCT} points",

@@ -186,3 +186,19 @@ Memory of the code sweeps
    process and kept every plot, 5.5 GB by the end; with other runs beside it
    the kernel killed it. Each analysis now prints its figures and destroys its
    plots.
+
+Law of f0 against the unit's transconductance
+   The steps and DAC benches took each code's f0 as the macro's f0 at the reset
+   code scaled by the unit's transconductance g, and the steps bench checked
+   that law against the macro at codes 0 and 63 within 1%. With the core
+   extracted the check failed at slow (-40 C, 1.62 V): the law read 1.19% high
+   at code 0 and 0.56% low at code 63. The macro's f0 at ten codes (steps
+   bench deck, slow) follows g ** 1.036 below the reset code and g ** 1.019
+   above it, while g itself is flat within 0.01% from 1 to 2 MHz, so the cause
+   lies in the macro beyond the unit's transconductance; the bias-dependent
+   node capacitance and the units' losses were not separated. A law
+   proportional to g gave the step at code 0 as 1.39% where the macro steps
+   1.45%. Both benches now take the exponent of each half of the DAC from the
+   macro's f0 at codes 0, reset and 63 (yarnel/measure.py, f0_from_gm), and
+   the steps bench checks the law at codes 14 and 46 within 0.2% (0.09% at
+   worst in the ten-code run).

@@ -9,6 +9,7 @@ from yarnel.measure import (
     MeasurementError,
     amplitude,
     burst_selectivity_db,
+    f0_from_gm,
     f0_q_from_ac,
     hd3_dbc,
     largest_step_pct,
@@ -298,3 +299,71 @@ def test_q_law_refuses_garbled_input(args):
     with pytest.raises(MeasurementError):
         q_from_damping(*args)
 
+
+
+# f0_from_gm
+
+
+def power_law(g, reset, below, above, f_reset=2e6):
+    g = np.asarray(g)
+    p = np.where(np.arange(g.size) < reset, below, above)
+    return f_reset * (g / g[reset]) ** p
+
+
+def law(g, exact, reset=28):
+    f0, below, above = f0_from_gm(dict(enumerate(g)), {0: exact[0], reset: exact[reset], 63: exact[63]}, reset)
+    return np.array([f0[code] for code in range(len(g))]), below, above
+
+
+def test_f0_law_recovers_two_exponents():
+    # g rises 1% a code over 64 codes; f0 follows g ** 1.04 below code 28 and g ** 1.02 above.
+    g = 5e-6 * 1.01 ** np.arange(64)
+    exact = power_law(g, 28, 1.04, 1.02)
+    f0, below, above = law(g, exact)
+    assert (below, above) == (pytest.approx(1.04, rel=1e-9), pytest.approx(1.02, rel=1e-9))
+    assert f0 == pytest.approx(exact, rel=1e-12)
+    # the step at code 0 is 1.04 times the step of g, not the step of g
+    assert f0[1] / f0[0] - 1 == pytest.approx(1.01 ** 1.04 - 1, rel=1e-9)
+
+
+def test_f0_law_keeps_the_segments_apart():
+    # exponents swapped between the segments give other f0 on both sides
+    g = 5e-6 * 1.01 ** np.arange(64)
+    exact = power_law(g, 28, 1.10, 0.95)
+    f0, below, above = law(g, exact)
+    assert below == pytest.approx(1.10) and above == pytest.approx(0.95)
+    swapped = power_law(g, 28, 0.95, 1.10)
+    assert abs(f0[10] / swapped[10] - 1) > 0.01 and abs(f0[50] / swapped[50] - 1) > 0.01
+
+
+def test_f0_law_on_some_codes_only():
+    # the codes around the carries and the anchors, as the DAC bench reads them
+    g = 5e-6 * 1.01 ** np.arange(64)
+    exact = power_law(g, 28, 1.04, 1.02)
+    codes = (0, 1, 15, 16, 28, 31, 32, 63)
+    f0, _, _ = f0_from_gm({code: g[code] for code in codes}, {0: exact[0], 28: exact[28], 63: exact[63]}, 28)
+    assert sorted(f0) == list(codes)
+    assert [f0[code] for code in codes] == pytest.approx([exact[code] for code in codes], rel=1e-12)
+
+
+G4 = {0: 1e-6, 1: 2e-6, 2: 3e-6, 3: 4e-6}
+
+
+@pytest.mark.parametrize("args", [
+    ({0: 1e-6, 1: 2e-6}, {0: 1.0, 1: 2.0}, 1),
+    ({0: 1e-6, 1: 2e-6, 2: NAN, 3: 4e-6}, {0: 1.0, 2: 2.0, 3: 3.0}, 2),
+    ({0: 1e-6, 1: 2e-6, 2: -3e-6, 3: 4e-6}, {0: 1.0, 2: 2.0, 3: 3.0}, 2),
+    (G4, {0: 1.0, 2: 2.0}, 2),
+    (G4, {0: 1.0, 1: 2.0, 3: 3.0}, 2),
+    (G4, {1: 1.0, 2: 2.0, 3: 3.0}, 2),
+    (G4, {0: 1.0, 2: NAN, 3: 3.0}, 2),
+    (G4, {0: 1.0, 2: 0.0, 3: 3.0}, 2),
+    ({0: 3e-6, 1: 2e-6, 2: 3e-6, 3: 4e-6}, {0: 1.0, 2: 2.0, 3: 3.0}, 2),
+    ({0: 1e-6, 2: 3e-6}, {0: 1.0, 2: 2.0, 3: 3.0}, 2),
+    ({**G4, 5: 5e-6}, {0: 1.0, 2: 2.0, 3: 3.0}, 2),
+    (G4, {0: 1.0, 2: 2.0, 3: 3.0}, True),
+    (G4, {0: 1.0, 2: 2.0, 3: 3.0}, "2"),
+])
+def test_f0_law_refuses_garbled_input(args):
+    with pytest.raises(MeasurementError):
+        f0_from_gm(*args)

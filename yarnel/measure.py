@@ -192,3 +192,37 @@ def q_from_damping(q_anchor, damping, anchor_index, integrator_gm) -> np.ndarray
         raise MeasurementError("the damping law gives no positive Q at some code")
     return 1.0 / inverse
 
+
+
+def f0_from_gm(g: Mapping[int, float], anchors: Mapping[int, float], reset) -> tuple[dict, float, float]:
+    """f0 of each f0 code in g from the unit's transconductance there and three macro f0.
+
+    The macro's f0 follows g with an exponent near one, f0 = f0(reset) * (g / g(reset)) ** p,
+    because the node capacitance and the units' losses also move with the bias. anchors holds
+    the macro's f0 at code 0, the reset code and the top code, and g must hold those codes
+    too; p is taken from code 0 for the codes below the reset code and from the top code for
+    the others, so the law is exact at all three. Returns f0 by code and the two exponents
+    (below, above).
+    """
+    if isinstance(reset, bool) or not isinstance(reset, numbers.Integral):
+        raise MeasurementError(f"reset code {reset!r} is not a code")
+    ends = sorted(anchors)
+    if len(ends) != 3 or ends[0] != 0 or ends[1] != reset:
+        raise MeasurementError(f"anchors must be the f0 at code 0, the reset code {reset} and the top code, "
+                               f"got {ends}")
+    top = ends[2]
+    gm = {code: _finite(value, f"g at code {code}") for code, value in g.items()}
+    f = {code: _finite(value, f"f0 at code {code}") for code, value in anchors.items()}
+    if any(code not in gm for code in ends):
+        raise MeasurementError(f"g must hold the anchor codes {ends}")
+    if any(not 0 <= code <= top for code in gm):
+        raise MeasurementError(f"g holds a code outside 0 to {top}")
+    if any(value <= 0 for value in gm.values()) or any(value <= 0 for value in f.values()):
+        raise MeasurementError("g and the anchor f0 must be positive")
+    exponents = []
+    for end in (0, top):
+        if gm[end] == gm[reset]:
+            raise MeasurementError(f"g at code {end} equals g at the reset code, so no exponent follows")
+        exponents.append(math.log(f[end] / f[reset]) / math.log(gm[end] / gm[reset]))
+    f0 = {code: f[reset] * (value / gm[reset]) ** exponents[code >= reset] for code, value in gm.items()}
+    return f0, exponents[0], exponents[1]
