@@ -100,7 +100,10 @@ netlists, benches and trim code and by running its benches.
      - DAC steps are judged without mismatch, so a carry such as 3 to 4 or 7 to 8
        can exceed 1.5% on real parts while the nominal step passes.
      - Fixed-seed mismatch samples of the steps at every carry, judged at
-       3 sigma, with the unit devices sized to that result.
+       3 sigma, with the unit devices sized to that result. The f0 of each code
+       comes from the unit's transconductance through the exponent that the
+       macro's own f0 at codes 0, reset and 63 gives, because the macro's f0
+       does not follow the transconductance exactly (up to g ** 1.036 at slow).
      - rows f0_step_mismatch_slow and _fast, q_step_mismatch_slow and _fast
        (30 seeds, 3 sigma, benches/dac.py); see C4 for the rows of reach
    * - R2

@@ -20,7 +20,7 @@
      - 19
      - Q code at power-up
    * - ``a_vo``
-     - 140
+     - 115
      - DC gain of one transconductor unit
    * - ``f0_aim``, ``q_aim``
      - 0.01, 0.04
