@@ -36,10 +36,46 @@ only.
 
 ## Results
 
-Every row of `signoff/yarnel.toml` is simulated with the core drawn and
-extracted with capacitance, and the other blocks from their schematics with
-junction areas and estimated wire loads. Run `make setup test` for the figures;
-the run prints every row with its figure at each corner.
+From the clean-clone CI run of commit 79215b8 on 2026-12-24 (`bash .ci/run`,
+empty HOME, 1159 s on 8 cores). Every row of the macro is simulated with the
+core drawn and extracted with capacitance (Magic), and the bias block, Q DAC
+and output buffer from their schematics; signoff prints such rows as "met on
+the schematic" because those three blocks have no layout. The worst figure is
+the worst over the corners that the row names (tt; slow = ss at -40 C and
+1.62 V with R and C high; fast = ff at 85 C and 1.98 V with R and C low;
+unless the row gives its own point).
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| function_tt: 2 MHz burst above 1 and 4 MHz, reset codes | at least 18 dB | 21.63 dB | tt | extracted core |
+| function: the same after trim | at least 12 dB | 19.70 dB | slow | extracted core |
+| f0_trimmed | 1.96 to 2.04 MHz | 1.9868 MHz | slow, 27 C, 1.8 V | extracted core |
+| q_trimmed | 7.2 to 8.8 | 8.145 (least 7.968) | slow, 27 C, 1.8 V | extracted core |
+| f0_drift with the trim codes held | at most 10% | 5.34% | fast, -40 C, 1.62 V | extracted core |
+| f0_drift_stretch | at most 5% | 5.34%, missed (stretch) | fast, -40 C, 1.62 V | extracted core |
+| offset, \|mean\| + 3 sigma of 30 seeds | within 30 mV | -11.37 mV | slow | extracted core |
+| hd3 at 200 mVpp | at most -35 dBc | -63.07 dBc | fast | extracted core |
+| hd3_stretch | at most -42 dBc | -63.07 dBc | fast | extracted core |
+| power | at most 500 uW | 309 uW | tt | extracted core |
+| model_f0 | at most 2% | not measured | | the model is not built yet |
+| loop_stability | at least 45 deg | 54.4 deg | fast | extracted core |
+| startup | at most 20 us | 11.36 us | fast | extracted core |
+| f0_step | at most 1.5% | 1.445% | slow | extracted core |
+| q_step | at most 5% | 4.447% | slow | extracted core |
+| reach_top, f0 code 63, 3 sigma of 30 seeds | at least 1.96 MHz | 2.035 MHz | slow, 27 C, 1.8 V | extracted core |
+| reach_bottom, f0 code 0, 3 sigma of 30 seeds | at most 2.04 MHz | 1.997 MHz | fast, 27 C, 1.8 V | extracted core |
+| f0_step_mismatch_slow | at most 1.5% | 1.407% | slow, 27 C, 1.8 V | extracted core |
+| f0_step_mismatch_fast | at most 1.5% | 1.370% | fast, 27 C, 1.8 V | extracted core |
+| q_step_mismatch_slow | at most 5% | 4.053% | slow, 27 C, 1.8 V | extracted core |
+| q_step_mismatch_fast | at most 5% | 4.709% | fast, 27 C, 1.8 V | extracted core |
+
+The core's own configuration (`signoff/core.toml`) in the same run: DRC clean in
+Magic and in the kit's KLayout deck, LVS match, the planted layout fault caught,
+core area 56169 um2 (272.4 x 206.2 um), BP and LP balance within 5.2 fF (at most
+10 fF), and node capacitance 570 fF at worst against the plan's 300 fF, which
+is open (see `signoff/pending`). The run's configurations took 25 s (core) and
+1126 s (macro); the whole run used about 131 CPU-minutes (user and system
+time of `.ci/run`), above the plan's 120.
 
 Rows that are not met are listed with their best figure and reason in
 `signoff/pending`, which CI prints.
