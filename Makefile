@@ -6,15 +6,15 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lvs-netlists layout extract pictures crossings main test pytest signoff clean
+.PHONY: all setup netlists lvs-netlists layout model extract pictures crossings main test pytest signoff clean
 
-all: netlists lvs-netlists layout
+all: netlists lvs-netlists layout model
 
 netlists: $(NETLISTS)
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice xschem magic netgen klayout signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen klayout openvaf signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # netlist each leaf cell as a subcircuit; xschem exits 0 even when it writes nothing
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -47,6 +47,15 @@ build/layout/yarnel_core.gds: layout/yarnel_core.tcl build/layout/yarnel_ota.gds
 
 layout: build/layout/yarnel_core.gds
 
+# behavioural model; the old library goes first, because a failed compile leaves it in place
+build/model/yarnel.osdi: model/yarnel.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf model/yarnel.va -o $@
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+model: build/model/yarnel.osdi
+
 # pictures of the layout for the documents, through KLayout
 PYTHON_EXE ?= python3
 
@@ -77,7 +86,7 @@ signoff: netlists lvs-netlists layout
 	  echo "$$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-test: netlists lvs-netlists layout pytest signoff
+test: netlists lvs-netlists layout model pytest signoff
 
 clean:
 	rm -rf build

@@ -202,3 +202,39 @@ Law of f0 against the unit's transconductance
    macro's f0 at codes 0, reset and 63 (yarnel/measure.py, f0_from_gm), and
    the steps bench checks the law at codes 14 and 46 within 0.2% (0.09% at
    worst in the ten-code run).
+
+Model f0 against the transistors' at slow
+   The first fit of the Verilog-A model took the unit's transconductance from
+   the unit block with its inputs and outputs held at VCM. The model then read
+   f0 0.8% high at the reset codes and 1.99% high at f0 code 0 at slow, and
+   0.95% and 1.54% low at fast (model bench, extracted core). The filter's BP
+   and LP nodes settle where the CMFB of their units balances, 4.8 mV above VCM
+   at slow and 11.1 mV below it at fast, and the unit's gm moves by about 0.1%
+   per millivolt of common mode (0.81% at the reset code and 1.5% at code 0 for
+   11 mV at fast, unit block). The model bench now holds each node's two sides
+   of the extracted core together, lets their common mode settle under the
+   units' own CMFB, and runs the unit block at that common mode. The error fell
+   to 0.33% at worst. The same shift, which grows towards code 0, explains the
+   f0 law's exponent of 1.036 in the note above.
+
+Excess phase of the unit as a lag
+   The model first gave the unit's excess phase as a first-order lag, but the
+   unit block reads a lead at 2 MHz (0.34 degrees at tt, 0.50 degrees at f0
+   code 0), because the source capacitance of M1 bypasses the degeneration of
+   M5. A lag with a negative time constant is unstable in a transient, so the
+   model now gives each unit a zero, gm (1 - s tau), with tau negative for a
+   lead and scaled inversely with the unit's gm.
+
+Folding cubic in the model
+   With the third-order term as x + k3 x^3 and k3 negative, an operating point
+   taken after an AC run settled with BP at +0.71 V and LP at -0.70 V, because
+   the folding cubic gives the loop extra equilibria. Every cubic is now held
+   flat beyond its fold at 1/sqrt(-3 k3), far above the 0.12 V that BP swings
+   at 200 mV peak-to-peak out.
+
+Sweep of the unit blocks
+   A DC sweep of the unit block needed gmin stepping at every point (41 points,
+   67 s at tt), because Newton's method did not converge on the bias block from
+   the previous point. The model bench sweeps the blocks with a slow transient
+   ramp instead (100 us, 400 steps), which carries the bias block from point to
+   point, and the whole block deck takes about 20 s.

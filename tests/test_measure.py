@@ -367,3 +367,30 @@ G4 = {0: 1e-6, 1: 2e-6, 2: 3e-6, 3: 4e-6}
 def test_f0_law_refuses_garbled_input(args):
     with pytest.raises(MeasurementError):
         f0_from_gm(*args)
+
+
+def test_peak_frequency_inside_and_at_ends():
+    from yarnel import measure
+    print("peak_frequency: vertex inside the data, the end's frequency outside")
+    f = np.geomspace(1.7e6, 2.3e6, 301)
+    for centre in (1.9e6, 2.1e6):
+        gain = 1 / np.abs(1 + 1j * 8 * (f / centre - centre / f))
+        f0, inside = measure.peak_frequency(f, gain)
+        assert inside and f0 == pytest.approx(centre, rel=1e-4)
+        assert f0 == pytest.approx(measure.f0_q_from_ac(f, gain)[0], rel=1e-12)
+    low = 1 / np.abs(1 + 1j * 8 * (f / 1.5e6 - 1.5e6 / f))
+    assert measure.peak_frequency(f, low) == (pytest.approx(1.7e6), False)
+    high = 1 / np.abs(1 + 1j * 8 * (f / 2.6e6 - 2.6e6 / f))
+    assert measure.peak_frequency(f, high) == (pytest.approx(2.3e6), False)
+
+
+def test_peak_frequency_refuses_garbled():
+    from yarnel import measure
+    print("peak_frequency refuses NaN, a negative gain and a short sweep")
+    f = np.geomspace(1.7e6, 2.3e6, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_frequency(f, np.where(np.arange(11) == 3, np.nan, 1.0))
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_frequency(f, -np.ones(11))
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_frequency(f[:2], np.ones(2))

@@ -43,6 +43,13 @@ def test_empty_or_failed_log_fails():
         sim.check_log("Error: singular matrix: check node xdut.bpp\n")
 
 
+def test_second_view_of_a_cell_fails():
+    print("a log in which ngspice dropped a second definition of a subcircuit")
+    with pytest.raises(sim.SimulationError, match="redefinition"):
+        sim.check_log((CASES / "op_gmin.log").read_text()
+                      + "Warning: redefinition of .subckt yarnel_ota, ignored\n")
+
+
 def run_post(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "check_op.py")], cwd=ROOT,
                           env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)

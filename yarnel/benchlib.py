@@ -208,6 +208,15 @@ def unit_block(folder, header, netlist, points, at=None):
     return g, d
 
 
+def driven_macro():
+    """The macro with its pins on the dm sources of set_codes, its load, probes and tester."""
+    return ("Vsup vsup 0 {vdd}\nRsup vsup vdd 1\n"
+            "xdut inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel\n"
+            "xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 "
+            "dmf5 dmf4 dmf3 dmf2 dmf1 dmf0 dmq4 dmq3 dmq2 dmq1 dmq0 yarnel_pin_drivers\n"
+            + pin_sources("dm") + "\nxload outp outn yarnel_load\n" + CM_PROBES + TESTER)
+
+
 def anchors(folder, header, netlist, points, at=None):
     """f0 and Q of the macro at each (f0 code, Q code) in points, after the common-mode check."""
     vdd = (at or (sim.corner()[1], None))[0]
@@ -219,12 +228,7 @@ def anchors(folder, header, netlist, points, at=None):
                     f"let cm_bp_{index} = real(v(cmbp)[0])", f"let cm_lp_{index} = real(v(cmlp)[0])",
                     f'echo "cm_bp_{index} = $&cm_bp_{index}"', f'echo "cm_lp_{index} = $&cm_lp_{index}"',
                     "destroy all"]
-    body = ("Vsup vsup 0 {vdd}\nRsup vsup vdd 1\n"
-            "xdut inp inn outp outn f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 vdd 0 yarnel\n"
-            "xpins f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 "
-            "dmf5 dmf4 dmf3 dmf2 dmf1 dmf0 dmq4 dmq3 dmq2 dmq1 dmq0 yarnel_pin_drivers\n"
-            + pin_sources("dm") + "\nxload outp outn yarnel_load\n" + CM_PROBES + TESTER
-            + ".control\n" + "\n".join(control) + "\n.endc")
+    body = driven_macro() + ".control\n" + "\n".join(control) + "\n.endc"
     print(f"macro at {len(points)} pairs of codes", flush=True)
     log = sim.run(folder, "anchors", "yarnel macro AC at several codes", body, header, netlist, at)
     result = []

@@ -49,6 +49,33 @@ def _window(t0, t1):
     return t0, t1
 
 
+def _levels(freq_hz, magnitude):
+    f, m = _axis(freq_hz, magnitude, "frequency", minimum=3)
+    if np.any(f <= 0) or np.any(m <= 0):
+        raise MeasurementError("frequencies and magnitudes must be positive")
+    level = 20.0 * np.log10(m)
+    return f, np.log(f), level, int(np.argmax(level))
+
+
+def _vertex(u, level, k):
+    offset = u[k - 1 : k + 2] - u[k]
+    a, b, c = np.polyfit(offset, level[k - 1 : k + 2], 2)
+    if a < 0:
+        return math.exp(u[k] - b / (2 * a)), c - b * b / (4 * a)
+    return math.exp(u[k]), level[k]
+
+
+def peak_frequency(freq_hz, magnitude) -> tuple[float, bool]:
+    """Frequency of the largest point of an AC magnitude, and whether it lies inside the data.
+
+    Inside, it is the vertex of f0_q_from_ac. At either end it is that end's frequency, which
+    bounds the true peak."""
+    f, u, level, k = _levels(freq_hz, magnitude)
+    if k == 0 or k == f.size - 1:
+        return float(f[k]), False
+    return _vertex(u, level, k)[0], True
+
+
 def f0_q_from_ac(freq_hz, magnitude) -> tuple[float, float]:
     """Centre frequency and Q of a resonance in an AC magnitude (linear, any scale).
 
@@ -56,24 +83,10 @@ def f0_q_from_ac(freq_hz, magnitude) -> tuple[float, float]:
     log frequency. Q is f0 over the half-power (-3.01 dB) bandwidth, each edge interpolated
     linearly on dB against log frequency.
     """
-    f, m = _axis(freq_hz, magnitude, "frequency", minimum=3)
-    if np.any(f <= 0) or np.any(m <= 0):
-        raise MeasurementError("frequencies and magnitudes must be positive")
-    u = np.log(f)
-    level = 20.0 * np.log10(m)
-
-    # interpolate the peak
-    k = int(np.argmax(level))
+    f, u, level, k = _levels(freq_hz, magnitude)
     if k == 0 or k == f.size - 1:
         raise MeasurementError(f"the peak lies at the edge of the data ({f[k]:g} Hz)")
-    offset = u[k - 1 : k + 2] - u[k]
-    a, b, c = np.polyfit(offset, level[k - 1 : k + 2], 2)
-    if a < 0:
-        vertex = u[k] - b / (2 * a)
-        peak_db = c - b * b / (4 * a)
-    else:
-        vertex, peak_db = u[k], level[k]
-    f0 = math.exp(vertex)
+    f0, peak_db = _vertex(u, level, k)
 
     # find the half-power edges
     edge = peak_db - HALF_POWER_DB

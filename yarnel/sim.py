@@ -46,6 +46,11 @@ def check_log(log):
     for line in log.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SimulationError(line.strip())
+
+        # ngspice keeps the first of two subcircuits of one name, so a second view of a cell
+        # would be dropped with no more than this warning
+        if "redefinition of .subckt" in line.lower():
+            raise SimulationError(line.strip())
     failures = operating_point_failures(log)
     if failures:
         raise SimulationError(f"the operating point failed: {'; '.join(failures[:3])}")
