@@ -6,7 +6,8 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists lvs-netlists layout model extract pictures crossings main test pytest signoff clean
+.PHONY: all setup netlists lvs-netlists layout model extract pictures crossings main test pytest signoff clean \
+	schematic-figure compare-netlists datasheet
 
 all: netlists lvs-netlists layout model
 
@@ -62,6 +63,44 @@ PYTHON_EXE ?= python3
 pictures: layout
 	$(PYTHON_EXE) layout/png.py build/layout/yarnel_ota.gds doc/layout_ota.png
 	$(PYTHON_EXE) layout/png.py build/layout/yarnel_core.gds doc/layout_core.png
+
+# the unit's schematic for the datasheet, through SVG because xschem has no X server here
+schematic-figure: doc/unit_schematic.png
+
+doc/unit_schematic.png: xschem/yarnel_ota.sch xschem/yarnel_ota.sym doc/gen_datasheet.py
+	@mkdir -p build/figures "$(HOME)/.xschem"
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile build/figures/yarnel_ota.svg $<
+	$(PYTHON) doc/gen_datasheet.py schematic build/figures/yarnel_ota.svg $@
+
+# the datasheet from a finished sign-off run, outside CI, for example
+# make datasheet COMMIT=2ff8e07 DATE=2026-12-24 DATASHEET_OPTIONS="--without records"
+datasheet: doc/unit_schematic.png
+	@test -n "$(COMMIT)" -a -n "$(DATE)" || { echo "make datasheet needs COMMIT and DATE of the sign-off run"; exit 1; }
+	$(PYTHON) doc/gen_datasheet.py sheet --commit $(COMMIT) --date $(DATE) $(DATASHEET_OPTIONS)
+
+# simulation and LVS netlists of the drawn leaf cells against those of REFERENCE, device by device
+REFERENCE ?= main
+DRAWN = yarnel_ota yarnel_buf
+SUBCKT_TCL = set undo_type memory; set top_is_subckt 1
+
+compare-netlists:
+	@rm -rf build/compare
+	@mkdir -p build/compare/reference build/compare/current "$(HOME)/.xschem"
+	@status=0; for cell in $(DRAWN); do \
+	  git show $(REFERENCE):xschem/$$cell.sch > build/compare/reference/$$cell.sch || exit 1; \
+	  git show $(REFERENCE):xschem/$$cell.sym > build/compare/reference/$$cell.sym || exit 1; \
+	  cp xschem/$$cell.sch xschem/$$cell.sym build/compare/current/; \
+	  for side in reference current; do \
+	    mkdir -p build/compare/$$side/sim build/compare/$$side/lvs; \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(SUBCKT_TCL)' \
+	      -o build/compare/$$side/sim build/compare/$$side/$$cell.sch >/dev/null; \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(SUBCKT_TCL); set lvs_netlist 1; set lvs_ignore 1' \
+	      -o build/compare/$$side/lvs build/compare/$$side/$$cell.sch >/dev/null; \
+	  done; \
+	  for kind in sim lvs; do \
+	    $(PYTHON) xschem/compare_netlists.py build/compare/reference/$$kind/$$cell.spice build/compare/current/$$kind/$$cell.spice || status=1; \
+	  done; \
+	done; exit $$status
 
 # the core extracted with capacitance, as the sign-off run simulates it
 extract: lvs-netlists layout

@@ -36,6 +36,8 @@ xtransducer inp inn inn yarnel_transducer
 * signal still outside the band in its last 6 us has not settled, which fails the run.
 .control
 set worst = 0
+set wr_singlescale
+set wr_vecnames
 foreach ramp 1u 1m
   alterparam rise = $ramp
   reset
@@ -77,6 +79,20 @@ foreach ramp 1u 1m
       set worst = "$&settle_us"
     end
   end
+
+  * write a decimated waveform for the datasheet
+  set record = $curplot
+  set record_stop = "$&stop"
+  setplot new
+  compose time start=0 stop=$record_stop lin=301
+  settype time time
+  setscale time
+  let i_supply = interpolate({$record}.i_supply)
+  let v_cm = interpolate({$record}.v_cm)
+  let v_cmi = interpolate({$record}.v_cmi)
+  let v_out = interpolate({$record}.v_out)
+  wrdata startup_{$ramp}.txt i_supply v_cm v_cmi v_out
+  setplot $record
 end
 echo "settle_us = $worst"
 .endc
