@@ -113,6 +113,27 @@ main: netlists extract
 crossings: netlists lvs-netlists layout
 	$(PYTHON) benches/crossings.py
 
+# long records on the model, outside CI; MODEL_RUNS holds the model bench's tt, slow and fast
+# runs (or is "defaults"), CI_RUN the spec folder of a sign-off run
+MODEL_RUNS ?= build/signoff/yarnel/spec/model
+NOISE_RUN ?= $(MODEL_RUNS)/tt
+CI_RUN ?= build/signoff/yarnel/spec
+PARTS ?= 1000
+
+.PHONY: linearity spectrum yield
+
+linearity: model
+	RECORD_MAKE="make $@ MODEL_RUNS=$(MODEL_RUNS) CI_RUN=$(CI_RUN)" \
+	  $(PYTHON) benches/records/linearity.py --parameters $(MODEL_RUNS) --ci-run $(CI_RUN)
+
+spectrum: model
+	RECORD_MAKE="make $@ MODEL_RUNS=$(MODEL_RUNS) NOISE_RUN=$(NOISE_RUN)" \
+	  $(PYTHON) benches/records/spectrum.py --parameters $(MODEL_RUNS) --noise-run $(NOISE_RUN)
+
+yield: model
+	RECORD_MAKE="make $@ MODEL_RUNS=$(MODEL_RUNS) CI_RUN=$(CI_RUN) PARTS=$(PARTS)" \
+	  $(PYTHON) benches/records/trim_yield.py --parameters $(MODEL_RUNS) --ci-run $(CI_RUN) --parts $(PARTS)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

@@ -238,3 +238,12 @@ Sweep of the unit blocks
    the previous point. The model bench sweeps the blocks with a slow transient
    ramp instead (100 us, 400 steps), which carries the bias block from point to
    point, and the whole block deck takes about 20 s.
+
+Model transient behind the tester
+   With reltol of 1e-5 or tighter, a transient of the model stopped with
+   "timestep too small" behind the tester source or the transducer, even at
+   rest, because the input unit's delay was a time derivative of the input
+   pins, which OpenVAF carries on an implicit node that fails ngspice's step
+   check. The input unit's delay only turns the phase of the drive, so it is
+   left out of the model, and the other units take theirs on the filter's own
+   nodes.

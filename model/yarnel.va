@@ -107,8 +107,9 @@ module yarnel_va(inp, inn, outp, outn, f0_5, f0_4, f0_3, f0_2, f0_1, f0_0,
         tau_g = tau * gm_ref / gm;
         tau_q = tau * gm_ref / gq;
 
-        // cubic unit outputs, each with its delay as a zero
-        f_in = cubic(V(inp, inn), k3) - tau_g * ddt(V(inp, inn));
+        // Cubic unit outputs, each with its delay as a zero. The input unit has none: its
+        // delay only turns the phase of the drive, and a ddt of the pins stalls the time step.
+        f_in = cubic(V(inp, inn), k3);
         f_1 = cubic(V(bp), k3) - tau_g * ddt(V(bp));
         f_q = cubic(V(bp), k3_q) - tau_q * ddt(V(bp));
         f_2 = cubic(V(lp), k3) - tau_g * ddt(V(lp));

@@ -169,7 +169,7 @@ def transfer(params, f0_code, q_code, frequency):
     # BP node from the input
     admittance = (s * values["c_bp"] + (gm + gq + g) / a_vo
                   + gq * delay_q + g * delay * lp_per_bp)
-    bp = gm * delay / admittance
+    bp = gm / admittance
     return values["a_buf"] * bp
 
 

@@ -1,0 +1,1 @@
+"""Long records on the yarnel model"""
