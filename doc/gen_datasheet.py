@@ -528,91 +528,44 @@ def read_records(folder):
     return records
 
 
-def point_fields(point):
-    keys = list(point)
-    level = next((key for key in keys if re.search(r"level|vpp|amplitude", key, re.I)), None)
-    hd3 = next((key for key in keys if re.search(r"hd3", key, re.I)), None)
-    return level, hd3
-
-
 def linearity_points(record, corner_names):
-    """(corner, output level, HD3) of the linearity record, with the level's key for the axis."""
-    points = []
-    level_key = None
-
-    def take(corner, level, hd3):
-        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (level, hd3)):
-            raise DatasheetError(f"linearity record: a point at {corner} is not numeric ({level}, {hd3})")
-        points.append((corner, float(level), float(hd3)))
-
-    def walk(data):
-        nonlocal level_key
-        if isinstance(data, list) and data and all(isinstance(item, dict) and "corner" in item for item in data):
-            for item in data:
-                level, hd3 = point_fields(item)
-                if not (level and hd3):
-                    raise DatasheetError(f"linearity record: a point at {item['corner']} has no level or HD3")
-                level_key = level_key or level
-                take(item["corner"], item[level], item[hd3])
-            return
-        if isinstance(data, dict):
-            for key, value in data.items():
-                if key in corner_names and isinstance(value, list):
-                    for item in value:
-                        level, hd3 = point_fields(item) if isinstance(item, dict) else (None, None)
-                        if not (level and hd3):
-                            raise DatasheetError(f"linearity record: a point at {key} has no level or HD3")
-                        level_key = level_key or level
-                        take(key, item[level], item[hd3])
-                elif key in corner_names and isinstance(value, dict):
-                    level, hd3 = point_fields(value)
-                    lists = level and hd3 and isinstance(value[level], list) and isinstance(value[hd3], list)
-                    if not lists or len(value[level]) != len(value[hd3]):
-                        raise DatasheetError(f"linearity record: the points at {key} have no level and HD3 lists")
-                    level_key = level_key or level
-                    for x, y in zip(value[level], value[hd3]):
-                        take(key, x, y)
-                else:
-                    walk(value)
-
-    walk(record)
-    if not points:
+    """(corner, output level, HD3, compression) of every point of the linearity record."""
+    points = record.get("points")
+    if not isinstance(points, list) or not points:
         raise DatasheetError("the linearity record holds no (corner, level, HD3) points")
-    unknown = {corner for corner, _, _ in points} - set(corner_names)
+    found = []
+    for point in points:
+        if not isinstance(point, dict) or not {"corner", "level_mvpp", "hd3_dbc", "compression_db"} <= set(point):
+            raise DatasheetError(f"linearity record: a point has no corner, level or HD3: {point}")
+        values = (point["level_mvpp"], point["hd3_dbc"], point["compression_db"])
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in values):
+            raise DatasheetError(f"linearity record: a point at {point['corner']} is not numeric {values}")
+        found.append((point["corner"], *map(float, values)))
+    unknown = {corner for corner, *_ in found} - set(corner_names)
     if unknown:
         raise DatasheetError(f"the linearity record names unknown corners {', '.join(sorted(unknown))}")
-    return points, level_key
+    return found
 
 
-def scalar_results(record, limit=24):
-    """Numbers and short words of a record by their key paths, with lists counted and its run left out."""
-    found = []
-
-    def walk(data, path):
-        if isinstance(data, dict):
-            for key, value in data.items():
-                if re.search(r"commit|command|date|time", key, re.I) and not isinstance(value, (dict, list)):
-                    continue
-                walk(value, f"{path}.{key}" if path else key)
-        elif isinstance(data, list):
-            if not data:
-                found.append((path, "none"))
-            elif len(data) <= 4 and all(isinstance(item, (int, float, str)) for item in data):
-                found.append((path, ", ".join(str(item) for item in data)))
-            else:
-                found.append((path, f"{len(data)} entries"))
-        elif isinstance(data, bool) or data is None:
-            found.append((path, str(data).lower()))
-        elif isinstance(data, (int, float)):
-            found.append((path, number(data, 4)))
-        elif isinstance(data, str) and len(data) <= 120:
-            found.append((path, data))
-
-    walk(record, "")
-    return found[:limit], max(0, len(found) - limit)
+def record_value(record, name, *keys):
+    """A number of a record under its keys, or an error naming the record."""
+    value = record
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise DatasheetError(f"record {name} has no {'.'.join(keys)}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"record {name}: {'.'.join(keys)} is not a number ({value!r})")
+    return float(value)
 
 
-# core layout and its run
+def record_failures(record, name):
+    failures = record.get("failures")
+    if not isinstance(failures, list):
+        raise DatasheetError(f"record {name} has no list of failures")
+    return [str(item.get("message", item)) if isinstance(item, dict) else str(item) for item in failures]
+
 
 def read_core_report(path, gds):
     """Area, width and height of the drawn core, and its layout checks, from the core run."""
@@ -910,17 +863,19 @@ def plot_startup(waves, path, footer):
     plt.close(chart)
 
 
-def plot_hd3(points, level_key, hd3_limits, corner_names, path, footer):
+def plot_hd3(points, transistors, hd3_limits, corner_names, path, footer):
     plt = plot_style()
     chart, axes = plt.subplots(figsize=(6, 4))
     for corner in [name for name in corner_names if any(point[0] == name for point in points)]:
-        chosen = sorted((level, hd3) for name, level, hd3 in points if name == corner)
-        axes.plot([level for level, _ in chosen], [hd3 for _, hd3 in chosen], ".-", label=corner,
+        chosen = sorted((level, hd3) for name, level, hd3, _ in points if name == corner)
+        axes.plot([level for level, _ in chosen], [hd3 for _, hd3 in chosen], ".-", label=f"{corner}, model",
                   color=CORNER_COLOURS.get(corner))
+        if corner in transistors:
+            axes.plot([200], [transistors[corner]], "s", color=CORNER_COLOURS.get(corner), markersize=5)
     for name, limit in hd3_limits:
         axes.axhline(limit, color="0.4", linewidth=0.8, linestyle="--")
         axes.annotate(name, (axes.get_xlim()[0], limit), fontsize=6, va="bottom")
-    axes.set_xlabel(f"output level ({level_key})")
+    axes.set_xlabel("output level (mV peak-to-peak differential); squares: transistors, trimmed")
     axes.set_ylabel("HD3 (dBc)")
     axes.set_title("HD3 at f0 against output level")
     axes.legend()
@@ -1100,6 +1055,134 @@ def unmet_lines(rows, config_name, pending):
             text += f' The pending list says: "{reason}".'
         lines.append(text)
     return lines
+
+
+MODEL_FIGURES = ("model_hd3_dbc", "model_offset_mv", "transistor_offset_mv", "model_vocm", "transistor_vocm",
+                 "model_idd_ua", "transistor_idd_ua", "f0_err_pct")
+
+
+def model_section(model, names, macro_rows, short):
+    """Tables of the model bench: f0 and Q at each compared pair of codes, the other figures side
+    by side, and the fitted parameters."""
+    _, found = model
+    tags = [name[len("model_f0_mhz_"):] for name in found[names[0]] if name.startswith("model_f0_mhz_")]
+    if not tags:
+        raise DatasheetError("the model bench prints no model_f0_mhz_ line")
+    for corner in names:
+        need = [f"{kind}_{tag}" for tag in tags for kind in ("model_f0_mhz", "transistor_f0_mhz", "model_q",
+                                                               "transistor_q", "f0_err_pct")]
+        missing = [name for name in need + list(MODEL_FIGURES) if name not in found[corner]]
+        if missing:
+            raise DatasheetError(f"the model bench at {corner} does not print {', '.join(missing)}")
+    out = [f"The model bench of run {short} fits the Verilog-A model from each corner's block simulations "
+           "(the extracted core for the node capacitance) and runs the model and the macro with its core "
+           "extracted through the same tester source and loads. Row model_f0 takes the largest f0 error.\n"]
+    rows = []
+    for corner in names:
+        for tag in tags:
+            codes = re.fullmatch(r"f(\d+)_q(\d+)", tag)
+            if not codes:
+                raise DatasheetError(f"the model bench's code tag {tag} is garbled")
+            value = found[corner]
+            rows.append([corner, f"{codes.group(1)}, {codes.group(2)}", figure(value[f"model_f0_mhz_{tag}"], 5),
+                         figure(value[f"transistor_f0_mhz_{tag}"], 5), figure(value[f"f0_err_pct_{tag}"], 3),
+                         figure(value[f"model_q_{tag}"]), figure(value[f"transistor_q_{tag}"])])
+    out.append(table(["Corner", "Codes f0, Q", "f0 model (MHz)", "f0 transistors (MHz)", "f0 error (%)",
+                      "Q model", "Q transistors"], rows) + "\n")
+    hd3 = row_of(macro_rows, "hd3")
+    out.append("The model's HD3 is taken at its own f0 at the reset codes with 200 mV peak-to-peak out. The "
+               "transistors' HD3 is the hd3 row, at the codes of the production trim. The offsets are those "
+               "of the nominal part, with no mismatch; the offset row gives the spread.\n")
+    out.append(table(["Figure"] + names, [
+        ["HD3, model (dBc)"] + [figure(found[corner]["model_hd3_dbc"], 3) for corner in names],
+        ["HD3, transistors, hd3 row (dBc)"] + [corner_cell(hd3, corner) for corner in names],
+        ["Output offset, model (mV)"] + [figure(found[corner]["model_offset_mv"], 3) for corner in names],
+        ["Output offset, transistors (mV)"] + [figure(found[corner]["transistor_offset_mv"], 3) for corner in names],
+        ["Output common mode, model (V)"] + [figure(found[corner]["model_vocm"]) for corner in names],
+        ["Output common mode, transistors (V)"] + [figure(found[corner]["transistor_vocm"]) for corner in names],
+        ["Supply current, model (uA)"] + [figure(found[corner]["model_idd_ua"]) for corner in names],
+        ["Supply current, transistors (uA)"] + [figure(found[corner]["transistor_idd_ua"]) for corner in names],
+    ]) + "\n")
+    parameters = [name for name in found[names[0]] if name.startswith("param_")]
+    if not parameters:
+        raise DatasheetError("the model bench prints no param_ line")
+    out.append("The fitted parameters (SI units; see the model's notes for each):\n")
+    out.append(table(["Parameter"] + names, [[f"`{name[len('param_'):]}`"]
+                                             + [figure(found[corner][name]) for corner in names]
+                                             for name in parameters]) + "\n")
+    return "\n".join(out)
+
+
+def records_section(records, names, figures):
+    """The results of the three long records."""
+    out = []
+    record, run = records["linearity"]
+    points = linearity_points(record, names)
+    out.append("### Linearity\n")
+    out.append(f"Run: commit {run['commit'][:7]}, {run['date']}, `{run['command']}`. HD3 and gain compression of "
+               "the trimmed model against the differential output level, a tone at the model's f0.\n")
+    levels = sorted({level for _, level, _, _ in points})
+    cells = {(corner, level): (hd3, compression) for corner, level, hd3, compression in points}
+
+    def cell(corner, level):
+        if (corner, level) not in cells:
+            return "not reached"
+        hd3, compression = cells[(corner, level)]
+        return f"{figure(hd3, 3)} dBc, {compression:.2f} dB"
+
+    out.append(table(["Level (mVpp)"] + names, [[number(level)] + [cell(corner, level) for corner in names]
+                                                 for level in levels]) + "\n")
+    failures = record_failures(record, "linearity")
+    out.append(("Failures kept in the record: " + "; ".join(failures) + ".\n") if failures
+               else "The record holds no failure.\n")
+    out.append(f"![HD3 against output level]({figures['hd3'].name})\n")
+    out.append(f"*HD3 against output level at each corner: model, linearity record of commit {run['commit'][:7]}; "
+               "squares: transistors at 200 mVpp (hd3 row of the run that the record names).*\n")
+
+    record, run = records["spectrum"]
+    out.append("### Spectrum\n")
+    out.append(f"Run: commit {run['commit'][:7]}, {run['date']}, `{run['command']}`. A 100-cycle burst at 2 MHz "
+               "through the transducer model into the model at tt and the reset codes. The noise floor is an "
+               "estimate from `.noise` on the transistors (core extracted), because the model's transient has "
+               "no noise.\n")
+    out.append(table(["Figure", "Value"], [
+        ["Tone, RMS in its 10 kHz bin", f"{record_value(record, 'spectrum', 'spectrum', 'tone_dbv_rms_in_bin'):.1f} dBV"],
+        ["Noise density at the output at 2 MHz (estimate)",
+         f"{figure(record_value(record, 'spectrum', 'noise', 'density_at_2mhz_nv_rthz'))} nV/√Hz"],
+        ["Noise in the bin at 2 MHz (estimate)",
+         f"{figure(record_value(record, 'spectrum', 'noise', 'in_bin_at_2mhz_uv_rms'), 3)} uV rms"],
+        ["Noise over 1 to 4 MHz (estimate)",
+         f"{figure(record_value(record, 'spectrum', 'noise', 'band_1_to_4mhz_uv_rms'), 3)} uV rms"],
+        ["Tone over noise in the bin", f"{record_value(record, 'spectrum', 'noise', 'tone_over_noise_in_bin_db'):.1f} dB"],
+    ]) + "\n")
+    out.append("![spectrum](spectrum.png)\n")
+
+    record, run = records["yield"]
+    out.append("### Trim yield\n")
+    parts = record_value(record, "yield", "tallies", "parts")
+    bound = int(record_value(record, "yield", "tallies", "measurement_bound"))
+    out.append(f"Run: commit {run['commit'][:7]}, {run['date']}, `{run['command']}`. The production trim on "
+               f"{parts:.0f} model parts drawn from the corner spread and the mismatch of the run that the record "
+               "names, with 0.1 dB rms reading errors, judged on the model's true response.\n")
+    out.append(table(["Figure", "Value"], [
+        ["f0 sigma, mismatch", f"{100 * record_value(record, 'yield', 'mismatch', 'f0', 'sigma_relative'):.2f}%"],
+        ["Q sigma, mismatch", f"{100 * record_value(record, 'yield', 'mismatch', 'q', 'sigma_relative'):.2f}%"],
+        ["Inside 1.96 to 2.04 MHz and Q 7.2 to 8.8",
+         f"{100 * record_value(record, 'yield', 'tallies', 'fraction_inside'):.1f}%"],
+        ["Refused", f"{100 * record_value(record, 'yield', 'tallies', 'fraction_refused'):.1f}%"],
+        ["Accepted outside the window", f"{record_value(record, 'yield', 'tallies', 'escapes'):.0f}"],
+        ["Trims over the bound of {bound} measurements".format(bound=bound),
+         f"{record_value(record, 'yield', 'tallies', 'over_bound'):.0f}"],
+    ]) + "\n")
+    histogram = record.get("tallies", {}).get("histogram", {})
+    accepted, refused = histogram.get("accepted"), histogram.get("refused")
+    if not (isinstance(accepted, list) and isinstance(refused, list) and len(accepted) == len(refused) == bound + 1):
+        raise DatasheetError("record yield has no histogram of measurement counts up to its bound")
+    out.append(table(["Measurements"] + [str(count) for count in range(1, bound + 1)],
+                     [["Parts accepted"] + [str(value) for value in accepted[1:]],
+                      ["Parts refused"] + [str(value) for value in refused[1:]]]) + "\n")
+    out.append("![trim yield](yield.png)\n")
+    return "\n".join(out)
 
 
 def render(data, figures):
@@ -1291,11 +1374,7 @@ def render(data, figures):
         add("The model bench was not part of this run, so this datasheet gives no model figure and does not "
             "compare the model with the transistors.\n")
     else:
-        model_names, found = data["model"]
-        add("The model bench compares the Verilog-A model with the macro's transistors (core extracted) at "
-            "each corner. It prints these figures:\n")
-        add(table(["Figure"] + names, [[f"`{name}`"] + [figure(found[corner][name]) for corner in names]
-                                       for name in model_names]) + "\n")
+        add(model_section(data["model"], names, data["macro_rows"], short))
 
     # long records
     add("## Long records\n")
@@ -1303,29 +1382,10 @@ def render(data, figures):
         add("The long records (linearity, spectrum and trim yield, run on the model) were not part of this "
             "run.\n")
     else:
-        add("The long records run on the model outside CI. Each names its own run.\n")
-        for name, (record, record_run_info) in data["records"].items():
-            add(f"### {name.capitalize()}\n")
-            add(f"Run: commit {record_run_info['commit']}, {record_run_info['date']}, "
-                f"`{record_run_info['command']}`.\n")
-            results, left = scalar_results(record)
-            if not results:
-                raise DatasheetError(f"record {name} holds no result")
-            add(table(["Result", "Value"], [[f"`{path}`", value] for path, value in results]) + "\n")
-            if left:
-                add(f"The record holds {left} more figures, which are not shown.\n")
-            if name == "linearity":
-                points, level_key = linearity_points(record, names)
-                levels = sorted({level for _, level, _ in points})
-                present = [corner for corner in names if any(point[0] == corner for point in points)]
-                hd3 = {(corner, level): value for corner, level, value in points}
-                add(f"HD3 in dBc against output level ({level_key}):\n")
-                add(table(["Level"] + present, [[number(level)] + [figure(hd3[(corner, level)], 3)
-                                                                    if (corner, level) in hd3 else "not run"
-                                                                    for corner in present] for level in levels]) + "\n")
-                add(f"![HD3 against output level]({figures['hd3'].name})\n")
-                add(f"*HD3 against output level at each corner: model, linearity record of commit "
-                    f"{record_run_info['commit']}.*\n")
+        add("The long records run on the model outside CI (`make linearity`, `make spectrum` and `make yield`). "
+            "Each names its own run, and the parameters of its model come from the model bench of the run "
+            "that it names.\n")
+        add(records_section(data["records"], names, figures))
 
     # layout
     add("## Layout and schematic\n")
@@ -1374,10 +1434,12 @@ def build(paths, run, output, without=(), startup_run=None, trials=4000):
     plot_startup(data["startup"], figures["startup"], f"{startup_run or 'sign-off run ' + short}; {macro}")
     if data["records"] is not None:
         record, record_run_info = data["records"]["linearity"]
-        points, level_key = linearity_points(record, data["names"])
+        points = linearity_points(record, data["names"])
+        transistors = {corner: record_value(record, "linearity", "transistors_hd3_dbc", corner)
+                       for corner in data["names"]}
         limits = [(LABELS.get(row.name, row.name), row.high) for row in data["yarnel"].rows
                   if row.figure == "hd3.hd3_dbc" and row.high is not None]
-        plot_hd3(points, level_key, limits, data["names"], figures["hd3"],
+        plot_hd3(points, transistors, limits, data["names"], figures["hd3"],
                  f"linearity record, commit {record_run_info['commit']}; model")
     text = render(data, figures)
     Path(output).write_text(text + "\n")

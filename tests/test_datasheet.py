@@ -74,12 +74,20 @@ def test_the_cut_down_run_gives_its_numbers(tmp_path):
 
     # benches, model, records and layout
     assert table_row(text, "tt")[:4] == ["tt", "1.462", "1.998", "2.645"]
-    assert table_row(text, "`f0_model_mhz`") == ["`f0_model_mhz`", "2.004", "2.012", "2.017"]
-    assert table_row(text, "`offset_transistor_mv`") == ["`offset_transistor_mv`", "10.50", "-11.40", "9.900"]
-    assert table_row(text, "`inside_fraction`") == ["`inside_fraction`", "0.991"]
-    assert table_row(text, "200") == ["200", "-66.0", "-67.5", "-63.0"]
-    assert table_row(text, "`parts`") == ["`parts`", "1000"]
-    assert "Run: commit 0123abc, 2026-12-24 12:00, `make linearity`." in text
+    assert table_row(text, "tt | 28, 19") == ["tt", "28, 19", "1.9943", "1.9982", "-0.194", "8.081", "8.056"]
+    assert table_row(text, "fast | 0, 19")[2:5] == ["1.9455", "1.9480", "-0.129"]
+    assert table_row(text, "HD3, model (dBc)") == ["HD3, model (dBc)", "-69.8", "-64.0", "-75.1"]
+    assert table_row(text, "HD3, transistors, hd3 row (dBc)")[1:] == ["-65.96", "-67.56", "-63.07"]
+    assert table_row(text, "`a_vo`") == ["`a_vo`", "115.8", "119.4", "109.8"]
+    assert table_row(text, "Inside 1.96 to 2.04 MHz and Q 7.2 to 8.8") == [
+        "Inside 1.96 to 2.04 MHz and Q 7.2 to 8.8", "99.1%"]
+    assert table_row(text, "Accepted outside the window") == ["Accepted outside the window", "3"]
+    assert table_row(text, "Parts refused")[1:6] == ["0", "0", "0", "0", "6"]
+    assert table_row(text, "200") == ["200", "-66.0 dBc, 0.03 dB", "-67.5 dBc, 0.03 dB", "-63.0 dBc, 0.03 dB"]
+    assert table_row(text, "400") == ["400", "-60.0 dBc, 0.10 dB", "not reached", "-57.0 dBc, 0.10 dB"]
+    assert "slow: the output reached 390 mVpp against 400 mVpp after 4 tones" in text
+    assert table_row(text, "Noise density at the output at 2 MHz (estimate)")[1] == "310.0 nV/√Hz"
+    assert "Run: commit 0123abc, 2026-12-24T12:00:00+00:00, `make linearity`." in text
     assert "272.4 × 206.2 um, 56169 um²" in text
     assert "171.7 uA (309 uW)" in text
     assert "random error of 0.1 dB rms" in text
@@ -138,7 +146,7 @@ BROKEN = {
     "value at no corner": (lambda run: edit(run / SPEC / "values.csv", "startup,fast", "startup,hot"),
                            "names no corner"),
     "missing row": (lambda run: drop_lines(run / SPEC / "table.md", r"^\| Q after the production trim"),
-                    "table.md holds 6 rows"),
+                    "table.md holds 7 rows"),
     "row that the configuration lacks": (lambda run: edit(run / "yarnel.toml", 'name = "q_trimmed"',
                                                           'name = "q_trimmed2"'), "values.csv holds rows that"),
     "rows out of order": (lambda run: swap_lines(run / SPEC / "table.md", 3, 4), "which has 'Q after"),
@@ -170,16 +178,30 @@ BROKEN = {
     "garbled model figure": (lambda run: edit(run / SPEC / "model" / "fast" / "command.log", "f0_err_pct = 0.87",
                                               "f0_err_pct = n/a"), "has no number"),
     "model figure at one corner only": (lambda run: drop_lines(run / SPEC / "model" / "tt" / "command.log",
-                                                               r"^offset_model_mv"), "at some corners only"),
+                                                               r"^model_offset_mv"), "at some corners only"),
+    "model bench without a compared code": (lambda run: [drop_lines(run / SPEC / "model" / corner / "command.log",
+                                                                    r"^transistor_q_f0_q19") for corner in
+                                                         ("tt", "slow", "fast")], "does not print transistor_q_f0_q19"),
+    "model bench without parameters": (lambda run: [drop_lines(run / SPEC / "model" / corner / "command.log",
+                                                               r"^param_") for corner in ("tt", "slow", "fast")],
+                                       "no param_ line"),
     "missing record": (lambda run: (run / "records" / "yield.json").unlink(), "yield.json"),
-    "record without its run": (lambda run: edit(run / "records" / "spectrum.json", '"commit": "0123abc", ', ""),
+    "record without its run": (lambda run: edit(run / "records" / "spectrum.json", '"commit": "0123abc",', ""),
                                "does not name the commit"),
     "garbled record": (lambda run: edit(run / "records" / "yield.json", '"parts": 1000,', '"parts": 1000'),
                        "is not JSON"),
     "linearity point without HD3": (lambda run: edit(run / "records" / "linearity.json", '"hd3_dbc"', '"thd_dbc"'),
-                                    "a point at tt has no level or HD3"),
-    "linearity without points": (lambda run: edit(run / "records" / "linearity.json", '"corner": "tt", ', ""),
+                                    "has no corner, level or HD3"),
+    "linearity without points": (lambda run: edit(run / "records" / "linearity.json", '"points"', '"dots"'),
                                  "no \\(corner, level, HD3\\) points"),
+    "linearity point at no corner": (lambda run: edit(run / "records" / "linearity.json", '"corner": "fast"',
+                                                      '"corner": "hot"'), "unknown corners"),
+    "yield record without its tallies": (lambda run: edit(run / "records" / "yield.json", '"escapes"',
+                                                          '"escaped"'), "no tallies.escapes"),
+    "yield histogram short": (lambda run: edit(run / "records" / "yield.json", '"measurement_bound": 12',
+                                               '"measurement_bound": 3'), "no histogram"),
+    "spectrum noise garbled": (lambda run: edit(run / "records" / "spectrum.json", '"density_at_2mhz_nv_rthz": 310.0',
+                                                '"density_at_2mhz_nv_rthz": "310"'), "is not a number"),
     "report without area": (lambda run: edit(run / "report.json", '"yarnel_core.area_um2"', '"core.area"'),
                             "no yarnel_core.area_um2"),
     "report without lvs": (lambda run: edit(run / "report.json", '"lvs":', '"lvs_old":'), "no lvs check"),
@@ -282,23 +304,19 @@ def test_reading_accuracy_is_the_one_that_the_spreads_assume():
         sheet.reading_accuracy_db(TrimSettings(q_estimate_sigma=0.0))
 
 
-@pytest.mark.parametrize("record", [
-    {"points": [{"corner": "tt", "level_mvpp": 200, "hd3_dbc": -60}, {"corner": "fast", "level_mvpp": 100,
-                                                                     "hd3_dbc": -70}]},
-    {"tt": [{"level_mvpp": 200, "hd3_dbc": -60}], "fast": [{"level_mvpp": 100, "hd3_dbc": -70}]},
-    {"corners": {"tt": {"level_mvpp": [200], "hd3_dbc": [-60]}, "fast": {"level_mvpp": [100], "hd3_dbc": [-70]}}},
-])
-def test_linearity_points_in_each_shape(record):
-    points, key = sheet.linearity_points(record, ["tt", "slow", "fast"])
-    assert sorted(points) == [("fast", 100.0, -70.0), ("tt", 200.0, -60.0)]
-    assert key == "level_mvpp"
+def test_linearity_points_keep_their_order_and_values():
+    record = {"points": [{"corner": "fast", "level_mvpp": 100, "hd3_dbc": -70, "compression_db": 0.02},
+                         {"corner": "tt", "level_mvpp": 200, "hd3_dbc": -60, "compression_db": 0.05}]}
+    points = sheet.linearity_points(record, ["tt", "slow", "fast"])
+    assert points == [("fast", 100.0, -70.0, 0.02), ("tt", 200.0, -60.0, 0.05)]
 
 
 @pytest.mark.parametrize("record, message", [
     ({"points": []}, "no \\(corner"),
-    ({"points": [{"corner": "hot", "level_mvpp": 1, "hd3_dbc": -60}]}, "unknown corners"),
-    ({"points": [{"corner": "tt", "level_mvpp": "big", "hd3_dbc": -60}]}, "not numeric"),
-    ({"tt": {"level_mvpp": [1, 2], "hd3_dbc": [-60]}}, "no level and HD3 lists"),
+    ({"points": [{"corner": "hot", "level_mvpp": 1, "hd3_dbc": -60, "compression_db": 0}]}, "unknown corners"),
+    ({"points": [{"corner": "tt", "level_mvpp": "big", "hd3_dbc": -60, "compression_db": 0}]}, "not numeric"),
+    ({"points": [{"corner": "tt", "level_mvpp": 1, "hd3_dbc": float("nan"), "compression_db": 0}]}, "not numeric"),
+    ({"points": [{"corner": "tt", "level_mvpp": 1, "hd3_dbc": -60}]}, "no corner, level or HD3"),
 ])
 def test_linearity_points_refuse_garbled_records(record, message):
     with pytest.raises(sheet.DatasheetError, match=message):

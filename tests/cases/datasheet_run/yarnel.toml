@@ -83,6 +83,13 @@ reason = "typical and the worst corner are asked for, and the worst is not known
 about = "differential output DC offset at the reset codes, before any trim: |mean| + 3 sigma over a fixed-seed mismatch run (extracted core)"
 
 [[spec]]
+name = "hd3"
+figure = "hd3.hd3_dbc"
+max = -35
+unit = "dBc"
+about = "third harmonic at f0 with a 200 mV peak-to-peak differential output, codes from the production trim (transistors)"
+
+[[spec]]
 name = "model_f0"
 figure = "model.f0_err_pct"
 max = 2
