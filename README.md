@@ -57,7 +57,7 @@ unless the row gives its own point).
 | hd3 at 200 mVpp | at most -35 dBc | -63.07 dBc | fast | extracted core |
 | hd3_stretch | at most -42 dBc | -63.07 dBc | fast | extracted core |
 | power | at most 500 uW | 309 uW | tt | extracted core |
-| model_f0 | at most 2% | not measured | | the model is not built yet |
+| model_f0, Verilog-A model against the transistors | at most 2% | 0.334% | slow | model and extracted core |
 | loop_stability | at least 45 deg | 54.4 deg | fast | extracted core |
 | startup | at most 20 us | 11.36 us | fast | extracted core |
 | f0_step | at most 1.5% | 1.445% | slow | extracted core |
@@ -100,7 +100,8 @@ production tester's 10 nF coupling capacitors the pins need about 1.7 ms.
 ## Using the project
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen,
-KLayout, Python 3.11 and the `signoff` command, which is the project's sign-off.
+OpenVAF, KLayout, Python 3.11 and the `signoff` command, which is the
+project's sign-off.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -116,10 +117,20 @@ Pass the tests (pytest, then `signoff run` on every configuration in
 
 ![response at typical, extracted core](doc/response.png)
 
+The datasheet, with the pins, the production trim step by step, the
+electrical characteristics over the corners, the model beside the transistors
+and the long records, is `doc/datasheet.md`.
+
 Other targets: `make layout` draws the unit and the core, `make extract`
-extracts the core, `make pictures` writes the layout pictures in `doc/`, and
+extracts the core, `make model` compiles the Verilog-A model, `make pictures`
+writes the layout pictures in `doc/`, `make schematic-figure` the unit's
+schematic, and `make compare-netlists` compares the netlists of the drawn leaf
+schematics with those of another commit, device by device. Outside CI,
 `make crossings` runs each block's testbench at the crossings of the supply,
-temperature and process ranges (outside CI; results in `doc/crossings.rst`).
+temperature and process ranges (results in `doc/crossings.rst`),
+`make linearity`, `make spectrum` and `make yield` run the long records on the
+model (`doc/records.rst`), and `make datasheet COMMIT=... DATE=...` writes the
+datasheet from a finished sign-off run.
 
 ## Layout
 
@@ -137,18 +148,23 @@ configuration of kind analog is `signoff/core.toml`; see `doc/core.rst`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: yarnel_ota, yarnel_bias and yarnel_qdac (both typed out by gen_bias.py), yarnel_buf |
+| xschem/ | leaf cells: yarnel_ota and yarnel_buf (placed by the scripts in xschem/draw/), yarnel_bias and yarnel_qdac (typed out by gen_bias.py), and the netlist comparison |
+| model/ | Verilog-A model of the trimmed biquad |
 | spice/ | hand-written levels above: yarnel_core, yarnel, the transducer model and the reset codes |
 | layout/ | Magic scripts of the unit and the core, and the layout picture script |
-| benches/ | ngspice decks and command benches, one for each row, and the crossings script |
-| yarnel/ | Python package: trim procedure and its constants, measurements, bench helpers |
+| benches/ | ngspice decks and command benches, one for each row, the crossings script, and the long records in benches/records/ |
+| yarnel/ | Python package: trim procedure and its constants, measurements, bench helpers, the model's card, twin and fit |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, test inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | block notes, trim procedure, design review, design failures, crossings |
+| doc/ | datasheet and its generator, block and model notes, trim procedure, long records, design review, design failures, crossings |
 
 The production trim procedure is in `doc/trim_procedure.rst`, the blocks'
-notes in `doc/ota.rst`, `doc/bias.rst` and `doc/core.rst`, the reviews in
+notes in `doc/ota.rst`, `doc/bias.rst` and `doc/core.rst`, the model's in
+`doc/model.rst`, the long records in `doc/records.rst`, the reviews in
 `doc/design_review.rst`, the failures met on the way in `doc/failures.rst` and
 the crossings in `doc/crossings.rst`.
 
-The macro has no logic: the trim codes are static pins.
+The macro's views are the leaf schematics (xschem), the hand-written SPICE
+levels above them, the drawn and extracted core (Magic), and the Verilog-A
+model. The macro has no logic, so it has no RTL view: the trim codes are
+static pins.
