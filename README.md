@@ -36,8 +36,9 @@ only.
 
 ## Results
 
-From the clean-clone CI run of commit 79215b8 on 2026-12-24 (`bash .ci/run`,
-empty HOME, 1159 s on 8 cores). Every row of the macro is simulated with the
+From the clean-clone CI run of commit 8114ee1 on 2026-12-24 (`bash .ci/run`,
+empty HOME, 1297 s on 8 cores), whose macro configuration ends SIGNOFF PASS.
+The datasheet (`doc/datasheet.md`) is generated from the same run. Every row of the macro is simulated with the
 core drawn and extracted with capacitance (Magic), and the bias block, Q DAC
 and output buffer from their schematics; signoff prints such rows as "met on
 the schematic" because those three blocks have no layout. The worst figure is
@@ -73,8 +74,8 @@ The core's own configuration (`signoff/core.toml`) in the same run: DRC clean in
 Magic and in the kit's KLayout deck, LVS match, the planted layout fault caught,
 core area 56169 um2 (272.4 x 206.2 um), BP and LP balance within 5.2 fF (at most
 10 fF), and node capacitance 570 fF at worst against the plan's 300 fF, which
-is open (see `signoff/pending`). The run's configurations took 25 s (core) and
-1126 s (macro); the whole run used about 131 CPU-minutes (user and system
+is open (see `signoff/pending`). The run's configurations took 34 s (core) and
+1232 s (macro); the whole run used about 147 CPU-minutes (user and system
 time of `.ci/run`), above the plan's 120.
 
 Rows that are not met are listed with their best figure and reason in
