@@ -17,6 +17,9 @@ RAMP = 100e-6
 # half-power edges at the lowest Q and for a model that misses by several percent.
 BAND = 1.35
 
+# frequency of the block figures, where the filter runs
+BLOCK_HZ = 2.0e6
+
 HD3_PP = 0.200
 SETTLE_CYCLES = 40
 CYCLES = 16
@@ -87,7 +90,7 @@ def block_figures(folder, header, netlist, f0_reset, q_reset, shift):
     control += ["alter vx ac 1"]
     for name, (f0_code, q_code) in points.items():
         control += benchlib.set_codes("du", f0_code, q_code, vdd)
-        control += ["ac lin 1 2meg 2meg",
+        control += [f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}",
                     f"let gm_{name} = abs(i(vgop) - i(vgon))",
                     f"let d_{name} = real(i(vqbp) - i(vqbn))",
                     f"let phase_{name} = cph(i(vgon) - i(vgop))",
@@ -171,7 +174,7 @@ def node_capacitance(folder, header, netlist, f0_reset, q_reset):
     control += ["op", "let cm_bp = v(cmbp) - v(vcm)", "let cm_lp = v(cmlp) - v(vcm)",
                 'echo "cm_bp = $&cm_bp"', 'echo "cm_lp = $&cm_lp"', "destroy all"]
     for node in ("bp", "lp"):
-        control += [f"alter v{node}p ac 1", f"alter v{node}n ac -1", "ac lin 1 2meg 2meg",
+        control += [f"alter v{node}p ac 1", f"alter v{node}n ac -1", f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}",
                     "let w = 2 * pi * real(frequency)",
                     f"let c_{node}p = -imag(i(v{node}p)) / w", f"let c_{node}n = imag(i(v{node}n)) / w",
                     f'echo "c_{node}p = $&c_{node}p"', f'echo "c_{node}n = $&c_{node}n"',
@@ -289,7 +292,7 @@ def main():
     print(f"block_common_mode_mv = {shift * 1e3:.3f}")
     figures, raw = block_figures(folder, header, netlist, f0_reset, q_reset, shift)
     figures["c_bp"], figures["c_lp"] = c_bp, c_lp
-    params = modelfit.parameters(figures, f0_reset, q_reset, n0, nq0)
+    params = modelfit.parameters(figures, f0_reset, q_reset, n0, nq0, BLOCK_HZ)
     for name, value in params.items():
         print(f"param_{name} = {value:.8g}")
     print(f"block_phase_deg = {math.degrees(raw['phase_reset']):.4f}")

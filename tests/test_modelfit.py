@@ -118,3 +118,10 @@ def test_parameters_refuse(changes, why):
         del values["gm_63"]
     with pytest.raises(modelfit.FitError):
         modelfit.parameters(values, F0_RESET, Q_RESET, N0, NQ0)
+
+
+def test_parameters_take_the_phase_at_its_own_frequency():
+    print("the same phase read at half the frequency doubles the delay, to first order")
+    at_2mhz = modelfit.parameters(figures(), F0_RESET, Q_RESET, N0, NQ0, 2e6)["tau"]
+    at_1mhz = modelfit.parameters(figures(), F0_RESET, Q_RESET, N0, NQ0, 1e6)["tau"]
+    assert at_1mhz == pytest.approx(2 * at_2mhz, rel=1e-12)

@@ -87,12 +87,12 @@ def lag_time(phase_rad, frequency_hz):
     return math.tan(-phase) / (2 * math.pi * frequency)
 
 
-def parameters(figures: Mapping[str, float], f0_reset, q_reset, n0, nq0):
+def parameters(figures: Mapping[str, float], f0_reset, q_reset, n0, nq0, phase_hz=2e6):
     """Model parameters of one corner from its block figures.
 
     figures: gm at f0 codes 0, reset and 63 (gm_0, gm_reset, gm_63, siemens per half), the
     damping unit's in-phase current per volt at Q codes 0, reset and 31 and at f0 codes 0 and
-    63 (d_q0, d_reset, d_q31, d_f0, d_f63), the unit's phase at 2 MHz (phase_rad), its output
+    63 (d_q0, d_reset, d_q31, d_f0, d_f63), the unit's phase at phase_hz (phase_rad), its output
     conductance (go), its and the damping unit's cubic coefficients (k3, k3_q), the
     capacitance of each side of BP and LP (c_bp, c_lp), the buffer's gain, cubic
     coefficient, output common mode and output resistance (a_buf, k3_buf, vocm, r_out), the
@@ -128,7 +128,7 @@ def parameters(figures: Mapping[str, float], f0_reset, q_reset, n0, nq0):
         "gq_ref": gq["d_reset"], "q_ref": q_reset, "nq0": nq0,
         "beta_below": beta_below, "beta_above": beta_above,
         "kappa": (kappa_below + kappa_above) / 2,
-        "a_vo": a_vo, "tau": lag_time(value["phase_rad"], 2e6),
+        "a_vo": a_vo, "tau": lag_time(value["phase_rad"], phase_hz),
         "k3": value["k3"], "k3_q": value["k3_q"],
         "a_buf": value["a_buf"], "k3_buf": value["k3_buf"], "vocm": value["vocm"],
         "r_out": value["r_out"], "voff": value["voff"], "r_in": value["r_in"],

@@ -239,15 +239,8 @@ def main():
     recordlib.write_json(json_path, record, "make linearity (benches/records/linearity.py)")
     plot(arguments.png, record)
     print(f"wrote {json_path} and {arguments.png}", flush=True)
-    if failures:
-        print(f"{len(failures)} failures, kept in the record", flush=True)
-        return 1
-    return 0
+    return recordlib.finish(failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except recordlib.RecordError as error:
-        print(f"no record: {error}", file=sys.stderr)
-        sys.exit(2)
+    recordlib.run(main)

@@ -623,3 +623,22 @@ def figure_note(identity, source, sources=None) -> str:
     if sources is not None:
         note = f"{note}; {parameter_note(sources)}"
     return "\n".join(textwrap.wrap(note, 125))
+
+
+# ending a record
+
+def finish(failures):
+    """Exit status of a record: 1 when it kept failures, which its make target then reports."""
+    if failures:
+        print(f"{len(failures)} failures, kept in the record", flush=True)
+        return 1
+    return 0
+
+
+def run(main):
+    """Run a record's main, and exit 2 with the reason when no record could be written."""
+    try:
+        sys.exit(main())
+    except RecordError as error:
+        print(f"no record: {error}", file=sys.stderr)
+        sys.exit(2)

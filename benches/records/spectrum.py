@@ -233,15 +233,8 @@ def main():
     recordlib.write_json(json_path, record, "make spectrum (benches/records/spectrum.py)")
     plot(arguments.png, record, frequency, level_dbv, noise_frequency, noise_bin)
     print(f"wrote {json_path} and {arguments.png}", flush=True)
-    if failures:
-        print(f"{len(failures)} failures, kept in the record", flush=True)
-        return 1
-    return 0
+    return recordlib.finish(failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except recordlib.RecordError as error:
-        print(f"no record: {error}", file=sys.stderr)
-        sys.exit(2)
+    recordlib.run(main)

@@ -232,15 +232,8 @@ def main():
     print(f"{tallies['inside']} of {tallies['parts']} inside ({tallies['fraction_inside']:.1%}), "
           f"{tallies['refused']} refused, {tallies['escapes']} escapes", flush=True)
     print(f"wrote {arguments.json}, {arguments.csv} and {arguments.png}", flush=True)
-    if failures:
-        print(f"{len(failures)} failures, kept in the record", flush=True)
-        return 1
-    return 0
+    return recordlib.finish(failures)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except recordlib.RecordError as error:
-        print(f"no record: {error}", file=sys.stderr)
-        sys.exit(2)
+    recordlib.run(main)
