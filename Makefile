@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf
+CELLS = yarnel_ota yarnel_bias yarnel_qdac yarnel_buf yarnel_inbias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists lvs-netlists layout model extract pictures crossings main test pytest signoff clean \
@@ -23,30 +23,29 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# LVS netlists: the unit without its estimated wire loads, and the core on it
-build/lvs/yarnel_ota.spice: xschem/yarnel_ota.sch xschem/yarnel_ota.sym
+# LVS netlists: each leaf cell without its estimated wire loads, and the core on the unit
+build/lvs/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/lvs "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1' -o build/lvs $<
-	@grep -qi '^\.subckt yarnel_ota ' $@ || { echo "no .subckt yarnel_ota in $@"; rm -f $@; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 build/lvs/yarnel_core.spice: build/lvs/yarnel_ota.spice spice/yarnel_core.spice
 	cat $^ > $@
 
-lvs-netlists: build/lvs/yarnel_core.spice
+lvs-netlists: build/lvs/yarnel_core.spice $(CELLS:%=build/lvs/%.spice)
 
-# layout from the Magic scripts; the core reads the unit's cell
+# layout from the Magic scripts, one for each drawn block; the core reads the unit's cell
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/yarnel_*.tcl))
 
-build/layout/yarnel_ota.gds: layout/yarnel_ota.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	$(MAGIC) layout/yarnel_ota.tcl </dev/null
+	$(MAGIC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
-build/layout/yarnel_core.gds: layout/yarnel_core.tcl build/layout/yarnel_ota.gds
-	$(MAGIC) layout/yarnel_core.tcl </dev/null
-	@test -s $@ || { echo "$@ was not written"; exit 1; }
+build/layout/yarnel_core.gds: build/layout/yarnel_ota.gds
 
-layout: build/layout/yarnel_core.gds
+layout: $(LAYOUTS)
 
 # behavioural model; the old library goes first, because a failed compile leaves it in place
 build/model/yarnel.osdi: model/yarnel.va
@@ -61,8 +60,10 @@ model: build/model/yarnel.osdi
 PYTHON_EXE ?= python3
 
 pictures: layout
-	$(PYTHON_EXE) layout/png.py build/layout/yarnel_ota.gds doc/layout_ota.png
-	$(PYTHON_EXE) layout/png.py build/layout/yarnel_core.gds doc/layout_core.png
+	@for gds in $(LAYOUTS); do \
+	  name=$$(basename $$gds .gds); \
+	  $(PYTHON_EXE) layout/png.py $$gds doc/layout_$${name#yarnel_}.png || exit 1; \
+	done
 
 # the unit's schematic for the datasheet, through SVG because xschem has no X server here
 schematic-figure: doc/unit_schematic.png

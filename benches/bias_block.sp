@@ -4,6 +4,7 @@ yarnel_bias block bench
 .param vdd=1.8
 .temp 27
 .include ../build/xschem/yarnel_bias.spice
+.include ../build/xschem/yarnel_inbias.spice
 .options num_threads=1 method=gear
 .option seed=1
 
@@ -11,7 +12,8 @@ yarnel_bias block bench
 .param tramp=1u
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-xdut f5 f4 f3 f2 f1 f0 vcm vcmi vg5 vg5r iq vbb vdd 0 yarnel_bias
+xdut f5 f4 f3 f2 f1 f0 vcm vg5 vg5r iq vbb vdd 0 yarnel_bias
+xinbias inp inn vcmi vcm vg5 vdd 0 yarnel_inbias
 
 * code pins as CMOS levels from the supply, through 1 kohm, held at the
 * reset code (the reset_code variable below must agree)
@@ -41,14 +43,11 @@ Cbreak vg5r vinj 1e-18
 Vinj vinj 0 dc 0 ac 1
 
 * loads: every M5 gate of the macro, the CMFB reference gates and the buffer
-* sinks, then the input pins as the macro has them, with the bias resistors,
+* sinks, then the input pins as the macro has them, biased by yarnel_inbias,
 * 20 pF of cable to ground on each pin and the discharged transducer across them
 Cvg5 vg5 0 3p
 Cvcm vcm 0 0.5p
 Cvbb vbb 0 1p
-xrbp inp vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
-xrbn inn vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
-Cwire_vcmi vcmi 0 10f
 Ccable_p inp 0 20p
 Ccable_n inn 0 20p
 C0 inp inn 1n

@@ -15,7 +15,7 @@ yarnel f0 and Q DAC steps at the carries, one mismatch sample
 Vdd vdd 0 dc {vdd}
 
 * bias block and Q DAC, code pins as CMOS levels through 1 kohm
-xbias f5 f4 f3 f2 f1 f0 vcm vcmi vg5 vg5 iq vbb vdd 0 yarnel_bias
+xbias f5 f4 f3 f2 f1 f0 vcm vg5 vg5 iq vbb vdd 0 yarnel_bias
 xqdac q4 q3 q2 q1 q0 iq vcm vg5q vg5q vdd 0 yarnel_qdac
 Vc5 c5 0 dc 0
 Vc4 c4 0 dc 1
@@ -56,8 +56,6 @@ Cvg5 vg5 0 3p
 Cvcm vcm 0 0.5p
 Cvg5q vg5q 0 0.2p
 Cvbb vbb 0 1p
-xrbp inp vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
-xrbn inn vcmi 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
 
 * Probe gates follow VCM, VG5 and VG5Q through buffers, so that the probes add
 * no load. The probes are built from the pieces of yarnel_ota. The f0 probe is

@@ -28,7 +28,8 @@ BLOCKS = """* The unit, the damping unit and the buffer on the corner's own bias
 * outputs sit at the filter's own common mode (VCM shifted as the core settles) plus or minus
 * half of X, so one source drives every block differentially in DC and AC. Each block has its
 * own supply to give the supply current.
-xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vcmi vg5 vg5 iq vbb vbias 0 yarnel_bias
+xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vg5 vg5 iq vbb vbias 0 yarnel_bias
+xinbias inbp inbn vcmi vcm vg5 vbias 0 yarnel_inbias
 xqdac uq4 uq3 uq2 uq1 uq0 iq vcm vg5q vg5q vbias 0 yarnel_qdac
 xpins uf5 uf4 uf3 uf2 uf1 uf0 uq4 uq3 uq2 uq1 uq0 duf5 duf4 duf3 duf2 duf1 duf0 duq4 duq3 duq2 duq1 duq0 yarnel_pin_drivers
 Vbias vbias 0 {vdd}
@@ -65,7 +66,7 @@ xrin rin 0 0 sky130_fd_pr__res_high_po_0p35 l=35 mult=1
 NODES = """* The extracted core with each node's sides held together and its common mode left to the
 * units' own CMFB, as in the filter at rest, biased from the corner's own bias block and Q
 * DAC at the reset codes.
-xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vcmi vg5 vg5 iq vbb vdd 0 yarnel_bias
+xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vg5 vg5 iq vbb vdd 0 yarnel_bias
 xqdac uq4 uq3 uq2 uq1 uq0 iq vcm vg5q vg5q vdd 0 yarnel_qdac
 xpins uf5 uf4 uf3 uf2 uf1 uf0 uq4 uq3 uq2 uq1 uq0 duf5 duf4 duf3 duf2 duf1 duf0 duq4 duq3 duq2 duq1 duq0 yarnel_pin_drivers
 Vsup vdd 0 {vdd}

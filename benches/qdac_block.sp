@@ -16,10 +16,9 @@ Vqdac vdd vdd_qdac dc 0
 
 * the bias block at its reset f0 code feeds IQ and VCM
 xbias 0 vdd_bias vdd_bias vdd_bias 0 0
-+ vcm vcmi vg5 vg5 iq vbb vdd_bias 0 yarnel_bias
++ vcm vg5 vg5 iq vbb vdd_bias 0 yarnel_bias
 Cvg5 vg5 0 3p
 Cvcm vcm 0 0.5p
-Cvcmi vcmi 0 10p
 Cvbb vbb 0 1p
 
 xdut q4 q3 q2 q1 q0 iq vcm vg5q vg5qr vdd_qdac 0 yarnel_qdac

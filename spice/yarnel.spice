@@ -8,7 +8,7 @@
 + VDD_BIAS VDD_QDAC VDD_CORE VDD_BUF VSS
 
 * bias, f0 DAC and f0 servo
-xbias F0_5 F0_4 F0_3 F0_2 F0_1 F0_0 VCM VCMI VG5 VG5R IQ VBB VDD_BIAS VSS yarnel_bias
+xbias F0_5 F0_4 F0_3 F0_2 F0_1 F0_0 VCM VG5 VG5R IQ VBB VDD_BIAS VSS yarnel_bias
 
 * Q DAC and its servo
 xqdac Q_4 Q_3 Q_2 Q_1 Q_0 IQ VCM VG5Q VG5QR VDD_QDAC VSS yarnel_qdac
@@ -19,13 +19,11 @@ xcore INP INN BPP BPN LPP LPN SBPP SBPN SLPP SLPN VCM VG5 VG5Q VDD_CORE VSS yarn
 * output followers
 xbuf BPP BPN OUTP OUTN VBB VDD_BUF VSS yarnel_buf
 
-* input bias, 100 squares of res_high_po (36 kohm, 33 to 38 kohm over the corners) from VCMI
-xrbp INP VCMI VSS sky130_fd_pr__res_high_po_0p35 l=35 mult=1
-xrbn INN VCMI VSS sky130_fd_pr__res_high_po_0p35 l=35 mult=1
+* input pin bias, VCMI and the pin resistors
+xinbias INP INN VCMI VCM VG5 VDD_BIAS VSS yarnel_inbias
 
 * wire loads, left out of LVS
 Cwire_vcm VCM VSS 20f
-Cwire_vcmi VCMI VSS 10f
 Cwire_vg5 VG5 VSS 50f
 Cwire_vg5q VG5Q VSS 10f
 Cwire_iq IQ VSS 10f

@@ -7,9 +7,10 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
-def test_bias_and_qdac_schematics_are_current(tmp_path):
-    print("regenerating yarnel_bias and yarnel_qdac")
+def test_generated_schematics_are_current(tmp_path):
+    print("regenerating yarnel_bias, yarnel_qdac and yarnel_inbias")
     subprocess.run([sys.executable, str(ROOT / "xschem" / "gen_bias.py"), "--output", str(tmp_path)],
                    check=True, capture_output=True)
-    for name in ("yarnel_bias.sch", "yarnel_bias.sym", "yarnel_qdac.sch", "yarnel_qdac.sym"):
+    for name in ("yarnel_bias.sch", "yarnel_bias.sym", "yarnel_qdac.sch", "yarnel_qdac.sym",
+                 "yarnel_inbias.sch", "yarnel_inbias.sym"):
         assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), name

@@ -425,7 +425,8 @@ def test_noise_run_needs_its_files(tmp_path):
     with pytest.raises(RecordError, match="yarnel_qdac"):
         spectrum.noise(tmp_path / "work", tmp_path, (28, 19))
     cells = (MODEL_RUN / "cells.spice").read_text()
-    (tmp_path / "cells.spice").write_text(cells + ".subckt yarnel_qdac Q\n.ends\n.subckt yarnel_buf INP\n.ends\n")
+    (tmp_path / "cells.spice").write_text(cells + ".subckt yarnel_qdac Q\n.ends\n.subckt yarnel_buf INP\n.ends\n"
+                                         ".subckt yarnel_inbias INP\n.ends\n")
     (tmp_path / "header.spice").write_text("* slow\n.temp -40\n")
     with pytest.raises(RecordError, match="not a tt header"):
         spectrum.noise(tmp_path / "work", tmp_path, (28, 19))

@@ -170,7 +170,7 @@ UNIT_BLOCK = """* The unit block is the bias block and Q DAC with one integrator
 * transconductor of the filter follows the integrator unit's transconductance g, so f0
 * steps with g exactly, and the damping unit's current D per volt of BP sets the change of Q
 * with the Q code. Both are read at 2 MHz, where the filter runs, D in phase with the drive.
-xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vcmi vg5 vg5 iq vbb vdd 0 yarnel_bias
+xbias uf5 uf4 uf3 uf2 uf1 uf0 vcm vg5 vg5 iq vbb vdd 0 yarnel_bias
 xqdac uq4 uq3 uq2 uq1 uq0 iq vcm vg5q vg5q vdd 0 yarnel_qdac
 xpins uf5 uf4 uf3 uf2 uf1 uf0 uq4 uq3 uq2 uq1 uq0 duf5 duf4 duf3 duf2 duf1 duf0 duq4 duq3 duq2 duq1 duq0 yarnel_pin_drivers
 Ehold hold 0 vcm 0 1

@@ -183,7 +183,7 @@ def local_environment(folder, process="tt", vdd=1.8, temp=27):
         raise SimulationError(f"the SKY130 models are not at {library}")
     header = folder / "header.spice"
     header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
-    paths = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("yarnel_bias", "yarnel_qdac", "yarnel_buf")]
+    paths = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("yarnel_bias", "yarnel_qdac", "yarnel_buf", "yarnel_inbias")]
     paths.append(ROOT / "build" / "extracted" / "yarnel_core.spice")
     parts = []
     for path in paths:

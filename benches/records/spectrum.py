@@ -97,7 +97,7 @@ def noise(folder, run_folder, codes):
         if not path.is_file():
             raise recordlib.RecordError(f"{path} does not exist; the noise run needs the model bench's tt run folder")
     text = cells.read_text(errors="replace")
-    for cell in ("yarnel_core", "yarnel_bias", "yarnel_qdac", "yarnel_buf"):
+    for cell in ("yarnel_core", "yarnel_bias", "yarnel_qdac", "yarnel_buf", "yarnel_inbias"):
         if not re.search(rf"^\.subckt\s+{cell}\b", text, re.MULTILINE | re.IGNORECASE):
             raise recordlib.RecordError(f"{cells} holds no {cell}")
     first = source_header.read_text(errors="replace").splitlines()[:1]
