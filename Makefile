@@ -38,8 +38,10 @@ lvs-netlists: build/lvs/yarnel_core.spice $(CELLS:%=build/lvs/%.spice)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/yarnel_*.tcl))
 
+# Magic runs on after a script error and leaves the old GDS, so that is removed first
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) $< </dev/null
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 

@@ -28,8 +28,8 @@ xdut q4 q3 q2 q1 q0 iq vcm vg5q vg5qr vdd_qdac 0 yarnel_qdac
 Vc4 c4 0 dc 1
 Vc3 c3 0 dc 0
 Vc2 c2 0 dc 0
-Vc1 c1 0 dc 0
-Vc0 c0 0 dc 0
+Vc1 c1 0 dc 1
+Vc0 c0 0 dc 1
 Bq4 q4s 0 v = v(vdd) * v(c4)
 Bq3 q3s 0 v = v(vdd) * v(c3)
 Bq2 q2s 0 v = v(vdd) * v(c2)
@@ -86,7 +86,7 @@ xm5hb sh2 vg5p 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 p
 .control
 set noaskquit
 option numdgt=7
-set reset_code = 16
+set reset_code = 19
 
 * operating point at the reset codes
 op

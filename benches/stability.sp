@@ -24,8 +24,8 @@ Vkick kick 0 pulse(0 0.05 2u 2n 2n 250n 1)
 
 * Break k is open while opened equals k. Open, it closes DC through 1 MH and drives the
 * sense side through 1 F from Vtest, so above 1 Hz the loop is driven by the test source
-* alone. Closed, it is 1 nH and 1e-20 F. The 1 mohm in series lets the operating point of
-* the cascoded units converge, which an inductor alone stalls.
+* alone. Closed, it is 1 nH and 1e-20 F. The 1 milliohm in series (1m) lets the operating
+* point of the cascoded units converge, which an inductor alone stalls.
 Vtest test 0 dc 0 ac 1
 Lbreak_sbpp bpp rbreak_sbpp {opened == 1 ? 1e6 : 1e-9}
 Rbreak_sbpp rbreak_sbpp sbpp 1m
@@ -116,7 +116,20 @@ meas tran ring_late pp vout from=10u to=12u
 if ring_late >= ring_early
   echo "Error: the filter does not ring down at Q code 0"
 end
-let ring_q = 2 * pi * 2e6 * 6e-6 / (2 * ln(ring_early / ring_late))
+
+* take the ringing frequency from twelve periods between the two windows, crossing
+* the late window's mean so that the output offset does not skew the crossings
+meas tran ring_mid avg vout from=10u to=12u
+let vring = vout - ring_mid
+meas tran ring_first when vring=0 rise=1 td=4u
+meas tran ring_last when vring=0 rise=13 td=4u
+let ring_f0 = 12 / (ring_last - ring_first)
+if ring_f0 < 1.4e6 or ring_f0 > 2.8e6
+  echo "Error: the ring-down frequency is outside 1.4 to 2.8 MHz"
+end
+let ring_f0_mhz = ring_f0 / 1e6
+let ring_q = pi * ring_f0 * 6e-6 / ln(ring_early / ring_late)
+echo "ring_f0_mhz = $&ring_f0_mhz"
 echo "ring_q = $&ring_q"
 
 echo "pm_deg = $worst"

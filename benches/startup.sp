@@ -17,7 +17,7 @@ yarnel start-up from a 1 us and a 1 ms supply ramp
 .param f0code={f0_reset} qcode={q_reset} rise=1u
 
 * one supply, with a 0 V ammeter on the bias block and on the Q DAC
-Vsup vsup 0 pwl(0 0 {rise} {vdd})
+Vsup vsup 0 dc {vdd} pwl(0 0 {rise} {vdd})
 Rsup vsup vdd 1
 Vbias vdd vdd_bias 0
 Vqdac vdd vdd_qdac 0
@@ -34,8 +34,18 @@ xtransducer inp inn inn yarnel_transducer
 * Each signal that the signal path needs must stay within 1% of its final value (the mean
 * of the last 6 us) from the settling time on. The record runs 60 us past the ramp, and a
 * signal still outside the band in its last 6 us has not settled, which fails the run.
+* The final values are judged as well: the BP, LP and VCMI common modes against VCM, and
+* the supply current against the deck's own operating point at full supply.
 .control
+op
+let op_supply = -i(vsup)
+let op_supply_ua = op_supply * 1e6
+set op_supply = "$&op_supply"
+echo "op_supply_ua = $&op_supply_ua"
 set worst = 0
+set worst_cm = 0
+set worst_cmi = 0
+set worst_supply = 0
 set wr_singlescale
 set wr_vecnames
 foreach ramp 1u 1m
@@ -78,6 +88,30 @@ foreach ramp 1u 1m
     if settle_us > $worst
       set worst = "$&settle_us"
     end
+    set final_{$signal} = "$&final"
+  end
+
+  * final values against VCM and the operating point
+  let final_cm = $final_v_cm
+  let cm_bp = abs($final_v_bp - final_cm) * 1e3
+  let cm_lp = abs($final_v_lp - final_cm) * 1e3
+  let cm_cmi = abs($final_v_cmi - final_cm) * 1e3
+  let supply_error = abs($final_i_supply / $op_supply - 1) * 100
+  echo "final_bp_cm_{$ramp}_mv = $&cm_bp"
+  echo "final_lp_cm_{$ramp}_mv = $&cm_lp"
+  echo "final_vcmi_{$ramp}_mv = $&cm_cmi"
+  echo "final_supply_{$ramp}_pct = $&supply_error"
+  if cm_bp > $worst_cm
+    set worst_cm = "$&cm_bp"
+  end
+  if cm_lp > $worst_cm
+    set worst_cm = "$&cm_lp"
+  end
+  if cm_cmi > $worst_cmi
+    set worst_cmi = "$&cm_cmi"
+  end
+  if supply_error > $worst_supply
+    set worst_supply = "$&supply_error"
   end
 
   * write a decimated waveform for the datasheet
@@ -95,5 +129,8 @@ foreach ramp 1u 1m
   setplot $record
 end
 echo "settle_us = $worst"
+echo "final_cm_mv = $worst_cm"
+echo "final_vcmi_mv = $worst_cmi"
+echo "final_supply_pct = $worst_supply"
 .endc
 .end

@@ -10,9 +10,11 @@ The CMFB sense inputs of the units on each node come out on ports of their own
 
 Units 4 to 7 of G1 and of G2 are crossed at input, output and sense. A unit
 with both pairs crossed has the same transfer, and each side of BP and LP then
-takes the P pins of half the units and the N pins of the other half. Any
+takes the P pins of half the units and the N pins of the other half. A
 difference between the wiring of the P and N halves of the unit therefore
-cancels on every node.
+cancels on LP and on the G1 and G2 pins of BP. Gin and GQ are not crossed, so
+BPP holds five INP pins and four INN pins, and the residue shows in
+``bp_balance`` (about -7 fF).
 
 Layout
 ------
@@ -33,7 +35,7 @@ and prints the size of the core and its DRC count in Magic's full rules.
 Floorplan
 ~~~~~~~~~
 
-The core is 272.4 um wide and 206.2 um tall (56 169 um\ :sup:`2`). The units
+The core is 272.4 um wide and 211.0 um tall (57 476 um\ :sup:`2`). The units
 (44 x 32 um) are placed in four rows, 2 um apart, with the bus channel and
 the capacitor array above the top row:
 
@@ -64,18 +66,25 @@ Group  Buses
 1      SBPP, BPP
 2      VCM
 3      BPN, SBPN
-4      SLPN, LPN
-5      VG5
-6      LPP, SLPP
-7      INP (left) and VG5Q (right) on one track
-8      INN
+4      VSS shield
+5      SLPN, LPN
+6      VG5
+7      LPP, SLPP
+8      VSS shield
+9      INP (left) and VG5Q (right) on one track
+10     INN
 =====  ==========================================
 
 Buses of one group are 0.3 um apart and groups are 2 um apart. A sense bus
 runs beside its own node, which the macro ties to it, so their coupling does
 not load the node. VCM and VG5 separate the two sides of BP and of LP, which
-would otherwise couple twice over in the differential mode. Each P bus has
-the same length as its N bus.
+would otherwise couple twice over in the differential mode. The VSS plates of
+the capacitor array face SBPP across one group gap, and the two VSS shields
+face SBPN and SLPP across the same gap, so each side of BP and LP sees VSS on
+its outer edge and a bias bus on its inner edge. Without the shields BPN faced
+LPN, and the balance of BP then held only while LP stood still, as it does in
+the node capacitance bench. Each P bus has the same length as its N bus, and
+each shield lands on both VSS straps.
 
 The met1 rails of every row run out to four met2 straps, VDD inside and VSS
 outside on each side. A met3 frame along the top of the capacitor array joins
@@ -168,23 +177,28 @@ Netlist, corner     BPP     BPN     LPP     LPN     BP     LP
 schematic, tt       288.7   288.7   248.4   248.4   0.0    0.0
 schematic, slow     289.1   289.1   248.1   248.1   0.0    0.0
 schematic, fast     291.3   291.3   251.0   251.0   0.0    0.0
-extracted, tt       563.9   568.6   477.8   477.6   -4.7   0.2
-extracted, slow     564.9   570.0   477.9   477.8   -5.1   0.2
-extracted, fast     565.5   569.5   479.5   479.3   -4.1   0.2
+extracted, tt       564.3   571.9   477.7   477.7   -7.6   0.1
+extracted, slow     565.2   573.3   477.9   477.8   -8.1   0.1
+extracted, fast     565.9   572.8   479.4   479.4   -7.0   0.1
 ==================  ======  ======  ======  ======  =====  =====
 
 The schematic rows come from ``signoff sim signoff/core.toml core_cap
 --schematic --corner`` at each corner (the LVS netlist, without the
 ``Cwire`` estimates) and the extracted rows from ``signoff run
 signoff/core.toml``. The row ``node_parasitic`` (at most 300 fF, the plan's
-budget) is therefore missed by 270 fF on the extracted core, and the devices
-alone come within 11 fF of it, so no layout of this unit can meet it. The two
-sides of each node agree within 6 fF at every corner.
+budget) is therefore missed by 273 fF on the extracted core. The drawn devices
+alone exceed it: the review of the signed-off macro extracted the drawn core
+with its wiring capacitors removed and read 302.2 and 304.3 fF on the BP
+sides and 259.5 fF on LP, against 289 and 248 fF on the schematic, and the MIM
+cell adds 5.3 fF of its own per unit. With every change found, the floor of
+this unit is about 350 fF, so the row carries ``out_of_reach`` with its three
+recorded attempts (see the failure notes) and stays open. The two sides of
+each node agree within 9 fF at every corner.
 
-The devices account for 289 fF (BP) and 248 fF (LP), so the wiring adds about
-278 fF to a BP side and 230 fF to an LP side. Summing the extracted coupling
-capacitors of each side, with every other net held still, splits the wiring
-as follows:
+The wiring adds 262 to 264 fF to a BP side and about 218 fF to an LP side
+beyond the drawn devices. Summing the extracted coupling
+capacitors of each side, with every other net held still, in the run of the
+third attempt splits the wiring as follows:
 
 =====================================================  ======  ======
 Part, fF per side                                       BP      LP

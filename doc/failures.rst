@@ -139,9 +139,12 @@ Cell names written by Magic
 Node capacitance of the drawn core
    The first drawn core carried 716 fF on each BP side and 581 to 622 fF on each
    LP side beyond its MIM units (core_cap bench, extracted, tt), against a budget
-   of 300 fF, and LPP held 41 fF more than LPN. The schematic alone gives 289 fF
-   (BP) and 248 fF (LP), mostly the input capacitance of the units on each node,
-   so the budget cannot be met with this unit once any wiring is added. Three
+   of 300 fF, and LPP held 41 fF more than LPN. The schematic gives 289 fF (BP)
+   and 248 fF (LP), but the drawn devices read more. The extraction of the drawn
+   core with its wiring capacitors removed, from the review of the signed-off
+   macro, gives 302.2 and 304.3 fF on the BP sides and 259.5 fF on LP, so the
+   devices alone miss 300 fF. The MIM cell adds 5.3 fF of its own per unit, and
+   with every change found the floor of this unit is about 350 fF. Three
    attempts brought the wiring down:
 
    1. The pin strips of the unit moved from met2 at 0.3 um spacing to met4,
@@ -152,10 +155,27 @@ Node capacitance of the drawn core
    3. The bias pins and buses moved away from the outputs, VCM between the two
       BP buses and VG5 between the two LP buses: 569 and 478 fF.
 
-   The rest is the unit's own metal1 runs (about 175 fF on BP) and about 1 mm of
-   column trunk for each side (about 110 fF). Crossing the input, output and
-   sense pairs of the second G1 and G2 columns balanced both nodes within 5 fF.
-   The node_parasitic row of the core stays open with its best figure.
+   The wiring left is 262 to 264 fF on each BP side and 218 fF on each LP side,
+   the unit's own metal1 runs and about 1 mm of column trunk for each side.
+   Crossing the input, output and sense pairs of the second G1 and G2 columns
+   balanced both nodes within 5 fF. The node_parasitic row of the core carries
+   ``out_of_reach`` with these three attempts and stays open with its best
+   figure.
+
+   Later changes for the balance and the input coupling moved the figure
+   little. Keeping INN 1 um from INP in the unit took 4 fF off BPP, 2 fF off
+   BPN and 2.5 fF off LP. The VSS shields in the bus channel added 5 fF on BPN.
+   The last run of ``signoff run signoff/core.toml`` reads 564 to 573 fF on BP
+   and 478 to 479 fF on LP over tt, slow and fast.
+
+OUTP strap of the unit on metal3
+   The OUTP strap across the PMOS loads is 18 um of metal1 under the VDD
+   risers, against a short OUTN lead. Moving it to metal3, with a via stack at
+   each end, raised every node side by 5.5 to 6.7 fF and left bp_difference at
+   -7.6 fF (core_cap bench, extracted, tt), because the metal3 strap passes
+   under every metal4 trunk of the column. The strap stays on metal1. Drawing
+   the loads in two rows with one shared contact for each output would shorten
+   it, and is left for the tightened floorplan of the core.
 
 Capacitor array of the core
    A 4 x 4 array with nested trunks at 1 um pitch coupled BPP to LPN by 16 fF

@@ -13,9 +13,9 @@ from yarnel.trim import TrimSettings  # noqa: E402
 
 ROWS = (
     (("n0", "alpha"), "f0 ∝ (n0 + code)\\ :sup:`alpha`"),
-    (("f0_reset_code",), "f0 code at power-up"),
+    (("f0_reset_code",), "f0 code that the tester drives first"),
     (("n0q", "beta"), "gQ ∝ (n0q + code)\\ :sup:`beta`"),
-    (("q_reset_code",), "Q code at power-up"),
+    (("q_reset_code",), "Q code that the tester drives first"),
     (("a_vo",), "DC gain of one transconductor unit"),
     (("f0_aim", "q_aim"), "a step is taken only when the reading is further from target"),
     (("residual_bound",), "largest relative residual of 1/\\|H\\|² in the weighted fit"),

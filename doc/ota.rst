@@ -300,15 +300,18 @@ OUTP  14.9           5.45, 28.6
 VG5   19.55          2.625, and 14.475 to 19.175 (tails)
 OUTN  24.2           6.95, 26.25
 SENN  24.9           20.2
-INN   28.97          9.625
+INN   28.97          8.3, 10.5
 ====  =============  ====================================
 
 The P ports lie left of VG5 and the N ports right of it. Each sense port sits
 0.3 um from its own output, and every other pair of ports is at least 3.5 um
 apart, so that the trunks above them couple little to each other or to the
-other side of a node. INN rises from the local interconnect over the gate of
-the PB input piece, so that it needs no metal1 run beside the long INP track.
-The OUTP track over the loads lies 1.35 um above the XP track.
+other side of a node. The INN copies of M1 take their gate pads on top, and
+INN runs on metal2 1.08 um clear of the long INP track, so that no INN wire lies
+within 1 um of INP. The input pieces PA and PB reach it through short drops
+that cross the track (PB through its own via stack under the port). The OUTP
+track over the loads is 18 um of metal1 under the VDD risers and lies 1.35 um
+above the XP track. On metal3 it cost more (see the failure notes).
 
 Every matched group is placed so that the centroids of its two halves
 coincide, with a dummy at each end of the row. Where a half has two pieces,
@@ -375,7 +378,7 @@ Simulator notes
 
 - The operating point of a cascoded unit needs gmin stepping. A sense node
   that reaches its output only through an inductor stalls it, so each
-  break-open inductor has 1 ohm in series.
+  break-open inductor has 1 milliohm in series.
 - The core testbench feeds the core from DC sources set to the replica
   voltages, because the servo gain makes the transient timestep collapse.
 - The core transient runs with ``reltol=3e-3``, because at -40 C the default

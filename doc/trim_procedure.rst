@@ -4,9 +4,11 @@ Production trim
 yarnel is trimmed once, in production, at 27 °C and 1.8 V. The f0 code
 (F0_5 .. F0_0) scales the current of every transconductor together, so it moves
 f0 and leaves Q alone. The Q code (Q_4 .. Q_0) sets the current of the damping
-transconductor GQ alone. Both codes are static pins. The macro powers up at the
-reset codes (``f0_reset_code`` and ``q_reset_code`` in the settings table below),
-which centre a typical part near 2.00 MHz and Q = 8.
+transconductor GQ alone. Both codes are static pins. The reset codes
+(``f0_reset_code`` and ``q_reset_code`` in the settings table below) centre a
+typical part near 2.00 MHz and Q = 8. The code pins are bare CMOS gates with no
+pull or reset, so an undriven pin floats and the macro has no defined code of its
+own. Your tester must drive the reset codes before the first measurement.
 
 The trim is the Python function ``yarnel.trim.trim``. Your tester supplies one
 callable, ``measure(f0_code, q_code)``, which applies the two codes, measures the
@@ -68,7 +70,7 @@ of two large terms, and the same 0.1 dB errors put 18% of parts outside 7.2 to
 Procedure
 ---------
 
-1. Apply the reset codes and measure.
+1. Drive the reset codes and measure.
 2. If f0 is more than 1% from 2.00 MHz, set a new f0 code from
    f0 ∝ (N0 + code)\ :sup:`α`, rounded to the nearest code. Measure again, and
    check that f0 moved as predicted. Repeat from the new reading until f0 is
@@ -117,8 +119,10 @@ again after you change either file.
 
 A re-measured change passes when it differs from the predicted change by no more
 than floor + slope × \|predicted change\|. Each floor is five times the spread of
-the difference of two estimates at 0.1 dB. The f0 slope covers α from 0.85 to
-1.2 against an assumed 1.0. The Q slope covers the loss that Q_a leaves out (the
+the difference of two estimates at 0.1 dB. The f0 slope covers a true α within
+30% of the default 1.16 (0.81 to 1.51). The bias block's testbench gives α of
+1.13 to 1.22 at the reset code at tt, slow and fast, and 1.23 to 1.32 at code 0.
+The Q slope covers the loss that Q_a leaves out (the
 excess phase of the transconductors), which can move a Q step by up to 50%.
 
 Errors

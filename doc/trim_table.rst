@@ -12,13 +12,13 @@
      - f0 ∝ (n0 + code)\ :sup:`alpha`
    * - ``f0_reset_code``
      - 28
-     - f0 code at power-up
+     - f0 code that the tester drives first
    * - ``n0q``, ``beta``
-     - 33, 2
+     - 33, 1.7
      - gQ ∝ (n0q + code)\ :sup:`beta`
    * - ``q_reset_code``
      - 19
-     - Q code at power-up
+     - Q code that the tester drives first
    * - ``a_vo``
      - 115
      - DC gain of one transconductor unit

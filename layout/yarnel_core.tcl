@@ -30,17 +30,23 @@ set top_row {
 # A sense bus runs beside its own node at minimum spacing, where their
 # coupling costs nothing because the macro ties them. VCM and VG5 separate
 # the two sides of each node, which would otherwise couple twice over in
-# the differential mode.
+# the differential mode. The array's VSS plates face SBPP across one group
+# gap, so VSS shields face SBPN and SLPP across the same gap. Each side of
+# BP and LP then sees VSS on its outer edge and a bias bus on its inner
+# edge, whatever the other node does.
 set tracks {
     {SBPP BPP}
     {VCM}
     {BPN SBPN}
+    {SHIELD_BP}
     {SLPN LPN}
     {VG5}
     {LPP SLPP}
+    {SHIELD_LP}
     {INP}
     {INN}
 }
+set shields {SHIELD_BP SHIELD_LP}
 set bus_width 0.4
 set pair_space 0.3
 set group_space 2.0
@@ -366,6 +372,16 @@ foreach {supply x} [list VSS $left_vss VDD $left_vdd VDD $right_vdd VSS $right_v
 foreach x [list $left_vss $right_vss] {
     rect via2 [expr {$x + 0.1}] [expr {$frame_bottom + 0.2}] \
         [expr {$x + $strap_width - 0.1}] [expr {$frame_top - 0.2}]
+}
+
+# draw the VSS shields across the channel to both VSS straps
+foreach shield $shields {
+    set y $bus_y($shield)
+    rect metal3 $left_vss [expr {$y - $half}] [expr {$right_vss + $strap_width}] [expr {$y + $half}]
+    foreach x [list $left_vss $right_vss] {
+        rect metal3 $x [expr {$y - 0.35}] [expr {$x + $strap_width}] [expr {$y + 0.35}]
+        rect via2 [expr {$x + 0.1}] [expr {$y - 0.2}] [expr {$x + $strap_width - 0.1}] [expr {$y + 0.2}]
+    }
 }
 
 # label the ports in the netlist order

@@ -42,6 +42,8 @@ set y_sp 5.95
 set y_sn 6.45
 set y_outn_n 6.95
 set y_inp 9.15
+set y_inn 10.5
+set y_inn_gate 8.3
 set y_a_low 12.35
 set y_fp2 12.85
 set y_tn_jog 18.0
@@ -400,7 +402,7 @@ foreach {m5 j} {m5_pa 1 m5_na 0} {
 
 place a2_dl $nfet 2 1 1 1.915 $y_a2 topc 0 botc 1
 place mf_p12 $nfet 2 1 2 4.095 $y_a2 topc 0 botc 1
-place mf_n14 $nfet 2 1 4 19.565 $y_a2 topc 0 botc 1
+place mf_n14 $nfet 2 1 4 19.565 $y_a2 polycov 60
 place mf_p34 $nfet 2 1 2 37.615 $y_a2 topc 0 botc 1
 place a2_dr $nfet 2 1 1 41.085 $y_a2 topc 0 botc 1
 
@@ -426,16 +428,23 @@ padtab m1_nb 0 $y_inp
 hwire metal1 $y_inp [gx mf_p12 0] [gx mf_p34 1]
 pin_via INP $y_inp
 
-# connect INN to the N copies, and to the P input pieces on local interconnect
-# The pin rises from the local interconnect over the PB gate, so that INN
-# needs no metal1 run beside the INP track.
+# connect INN to the N copies and the P input pieces on metal2
+# The N copies take their pads on top and INN runs on metal2 above the INP
+# track, so that no INN wire lies within 1 um of INP. The P input pieces
+# reach it through short drops that cross the track.
 padjoin mf_n14 0 3
-mcon $pin_x(INN) $y_pad
-pin_via INN $y_pad h
-foreach {name edge} [list m1_pa [expr {[gx mf_n14 0] - 0.2}] m1_pb [expr {[gx mf_n14 3] + 0.2}]] {
-    pad_litab $name 0 $y_pad
-    hwire locali $y_pad [gx $name 0] $edge 0.17
+set x_inn_drop [gx mf_n14 2]
+via1 $x_inn_drop [dget mf_n14 pad_y]
+vwire metal2 $x_inn_drop $y_inn [dget mf_n14 pad_y]
+hwire metal2 $y_inn [gx m1_pa 0] $pin_x(INN)
+pin_via INN $y_inn
+foreach name {m1_pa m1_pb} {
+    set x [gx $name 0]
+    rect metal1 [expr {$x - 0.2}] $y_inn_gate [expr {$x + 0.2}] [dget $name pad_y]
 }
+via1 [gx m1_pa 0] $y_inn_gate
+vwire metal2 [gx m1_pa 0] $y_inn_gate $y_inn
+pin_via INN $y_inn_gate
 
 # join A from both strips
 stripe mf_p12 0 $y_a_low

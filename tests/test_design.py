@@ -4,6 +4,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -66,3 +67,16 @@ def test_procedure_table_is_current(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "doc" / "gen_trim_table.py"), "--output", str(output)],
                    check=True, capture_output=True)
     assert output.read_text() == (ROOT / "doc" / "trim_table.rst").read_text()
+
+
+def test_beta_window_is_the_design_value_within_its_tolerance():
+    print("q_dac.beta of yarnel/design.toml against the q_dac_beta row of signoff/yarnel.toml")
+    design = tomllib.loads((ROOT / "yarnel" / "design.toml").read_text())["q_dac"]
+    rows = tomllib.loads((ROOT / "signoff" / "yarnel.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "q_dac_beta")
+    assert row["figure"] == "qdac_beta.beta_reset"
+    beta, tolerance = design["beta"], design["beta_tolerance"]
+    assert 0 < tolerance < 0.5
+    assert row["min"] == pytest.approx(beta * (1 - tolerance), abs=0.005)
+    assert row["max"] == pytest.approx(beta * (1 + tolerance), abs=0.005)
+    assert trim.TrimSettings().beta == beta

@@ -110,7 +110,7 @@ class TrimSettings:
 
     # A re-measured change in ln f0 or ln Q may differ from the predicted one by floor + slope
     # times the predicted change. Each floor is 5 sigma of the difference of two estimates at
-    # 0.1 dB (0.19% for f0, 1.9% for Q). The f0 slope covers alpha from 0.85 to 1.2. The Q
+    # 0.1 dB (0.19% for f0, 1.9% for Q). The f0 slope covers alpha within 30% of 1.16. The Q
     # slope covers the excess-phase loss that Q_a leaves out, which moves a Q step by up to 50%.
     f0_prediction_floor: float = 0.01
     f0_prediction_slope: float = 0.3
