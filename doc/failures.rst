@@ -247,3 +247,17 @@ Model transient behind the tester
    check. The input unit's delay only turns the phase of the drive, so it is
    left out of the model, and the other units take theirs on the filter's own
    nodes.
+
+Q DAC dummies on IQ and floating
+   The first Q DAC layout did not match its netlist. Two rows of the unit array
+   share one gate pad strip, so the dummies of the bottom row and the corner
+   dummies of the top unit row had their gates on IQ, and the top dummy row,
+   which has no partner row, had its gates left floating. A dummy counts as one
+   only with gate, source and drain on one net. Each pad strip is now tied
+   column by column to IQ or, where it holds dummies alone, to VDD at the edges,
+   and the slots where a dummy would share a pad with a unit are left empty.
+
+Q DAC bench read vectors from a destroyed plot
+   The Q DAC cell bench first computed the code ratio from vectors of earlier
+   operating points, which ngspice had moved to other plots, so the ratio was
+   void. The bench now carries each current into the ratio as a shell variable.
