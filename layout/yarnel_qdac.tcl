@@ -51,7 +51,7 @@ set track_pitch 0.55
 
 # unit array geometry
 # Rows come in pairs whose gate pads overlap, so each pair shares one
-# IQ strap. A full dummy row lies below and above the units, and a short
+# IQ strap. A dummy row lies below and above the units, and a short
 # dummy ends every row.
 set x_array 4.0
 set column_pitch 21.59
