@@ -78,10 +78,19 @@ set bus_pitch 0.8
 set buses {V0_D V1_D V2_D V3_D V4_D VF_D IQ}
 set y_vdd_strap 18.5
 
-# vertical metal3 runs for VSS and VG5Q, and the replicas
+# vertical metal3 runs for VSS and VG5Q, and the replica quad
+# The quad's NMOS rows sit in a gap of the well, with the VSS, VG5Q and QS
+# straps in the channel between them.
 set x_vss 37.6
 set x_vg5q 38.4
-set x_replica 39.5
+set x_quad 45.0
+set x_well 38.0
+set y_well_quad 12.0
+set y_quad_b 6.1
+array set y_channel {vss 4.3 vg5q 4.9 qs 5.5}
+set y_vg5qr 8.0
+set y_vcm 8.6
+set y_ring 9.2
 
 set cell_width 71.4
 set rail_width 0.6
@@ -257,8 +266,9 @@ rect psubdiffcont 0.4 0.835 [expr {$cell_width - 0.4}] 1.005
 rect locali 0.12 0.835 [expr {$cell_width - 0.12}] 1.005
 set rail_drops {}
 
-# draw the well over everything above the NMOS row
-rect nwell 0 $y_nwell $cell_width $y_top
+# draw the well over everything above the NMOS row, clear of the quad
+rect nwell 0 $y_nwell $x_well $y_top
+rect nwell $x_well $y_well_quad $cell_width $y_top
 
 # ---------------------------------------------------------------------------
 
@@ -525,46 +535,92 @@ via2 $x_vss $y_strap(vss)
 via2 $x_vss 0.3
 via1 $x_vss 0.3
 lappend rail_drops $x_vss
-vwire metal3 $x_vg5q $y_strap(high) $y_strap(vg5q) 0.4
+vwire metal3 $x_vg5q $y_channel(vg5q) $y_strap(vg5q) 0.4
 via2 $x_vg5q $y_strap(vg5q)
-via2 $x_vg5q $y_strap(high)
+via2 $x_vg5q $y_channel(vg5q)
 
 # ---------------------------------------------------------------------------
 
-# place the replicas: four M1 pieces, then both M5 stacks as one row
-# The M5 row runs QS, M, VSS, M, QS, so each replica's two pieces are in
-# series through its own middle contact, and the two replicas mirror.
-set x $x_replica
-place m1_dl $nfet 1 1 1 $x $y_nrow
-place m1 $nfet 1 1 4 [expr {$x + 2.18}] $y_nrow
-place m1_dr $nfet 1 1 1 [expr {$x + 2.18 + 3 * 1.29 + 2.18}] $y_nrow
-set x [expr {$x + 2.18 + 3 * 1.29 + 2.18 + 2.32}]
-place m5_dl $nfet 0.6 2 1 $x $y_nrow
-place m5 $nfet 0.6 2 4 [expr {$x + 3.18}] $y_nrow
-place m5_dr $nfet 0.6 2 1 [expr {$x + 3.18 + 3 * 2.29 + 3.18}] $y_nrow
-
-# gates, drains on VG5Q and sources on QS
-padjoin m1 0 3
-padjoin m5 0 3
-foreach j {1 3} {
-    stripe_via m1 $j $y_strap(high)
+# place the replicas as a cross-quad, M1 on one diagonal and the two M5
+# stacks on the other, so that both share one centroid
+# Each M5 stack runs QS, M, VSS through its own middle contact. Row A has
+# its pads below and row B on top, so every source and drain reaches the
+# channel between the rows.
+set x $x_quad
+set y_a $y_nrow
+set y_b $y_quad_b
+set pads_a {topc 0 botc 1}
+place qa_dl $nfet 1 1 1 [expr {$x - 2.18}] $y_a {*}$pads_a
+place qa_m1 $nfet 1 1 2 $x $y_a {*}$pads_a
+place qa_m5 $nfet 0.6 2 2 [expr {$x + 3.58}] $y_a {*}$pads_a
+place qa_dr $nfet 0.6 2 1 [expr {$x + 9.05}] $y_a {*}$pads_a
+place qb_dl $nfet 0.6 2 1 [expr {$x - 4.18}] $y_b
+place qb_m5 $nfet 0.6 2 2 [expr {$x - 1.0}] $y_b
+place qb_m1 $nfet 1 1 2 [expr {$x + 4.58}] $y_b
+place qb_dr $nfet 1 1 1 [expr {$x + 8.05}] $y_b
+foreach name {qa_m1 qa_m5 qb_m1 qb_m5} {
+    padjoin $name 0 1
 }
-foreach {name j} {m1 0 m1 2 m1 4 m5 0 m5 4} {
-    stripe_via $name $j $y_strap(low)
-}
-hwire metal2 $y_strap(high) $x_vg5q [cx m1 3] 0.32
-hwire metal2 $y_strap(low) [cx m1 0] [cx m5 4] 0.32
 
-# sources and dummies to the rail
-stripe m5 2 0.3
-lappend rail_drops [cx m5 2]
-foreach name {m1_dl m1_dr m5_dl m5_dr} {
+# sources, drains and stack ends onto the channel straps
+foreach {name j net} {
+    qa_m1 0 qs  qa_m1 1 vg5q  qa_m1 2 qs
+    qa_m5 0 qs  qa_m5 2 vss
+    qb_m5 0 vss  qb_m5 2 qs
+    qb_m1 0 qs  qb_m1 1 vg5q  qb_m1 2 qs
+    qb_dl 0 vss  qb_dl 1 vss  qb_dr 0 vss  qb_dr 1 vss
+} {
+    stripe_via $name $j $y_channel($net)
+    lappend channel_xs($net) [cx $name $j]
+}
+hwire metal2 $y_channel(vss) $x_vss [tcl::mathfunc::max {*}$channel_xs(vss)] 0.32
+via2 $x_vss $y_channel(vss)
+hwire metal2 $y_channel(vg5q) $x_vg5q [tcl::mathfunc::max {*}$channel_xs(vg5q)] 0.32
+hwire metal2 $y_channel(qs) [tcl::mathfunc::min {*}$channel_xs(qs)] [tcl::mathfunc::max {*}$channel_xs(qs)] 0.32
+
+# dummies of row A to the rail, those of row B through the VSS strap
+foreach name {qa_dl qa_dr qb_dl qb_dr} {
     dummy_tie $name
+}
+foreach name {qa_dl qa_dr} {
     foreach j {0 1} {
         stripe $name $j 0.3
         lappend rail_drops [cx $name $j]
     }
 }
+
+# VCM across the diagonal on metal3
+set x_vcm_a [gx qa_m1 0]
+set x_vcm_b [gx qb_m1 1]
+foreach {x y} [list $x_vcm_a [dget qa_m1 pad_y] $x_vcm_b [dget qb_m1 pad_y]] {
+    via1 $x $y
+    via2 $x $y
+    vwire metal3 $x $y $y_vcm 0.4
+}
+hwire metal3 $y_vcm $x_vcm_a $x_vcm_b 0.4
+
+# VG5QR around the right side on metal2
+set x_vg5qr_a [gx qa_m5 1]
+set x_vg5qr_b [gx qb_m5 0]
+set x_vg5qr_side [expr {[cx qa_dr 1] + 0.7}]
+via1 $x_vg5qr_a [dget qa_m5 pad_y]
+via1 $x_vg5qr_b [dget qb_m5 pad_y]
+hwire metal2 [dget qa_m5 pad_y] $x_vg5qr_a $x_vg5qr_side 0.32
+vwire metal2 $x_vg5qr_side [dget qa_m5 pad_y] $y_vg5qr 0.32
+hwire metal2 $y_vg5qr $x_vg5qr_b $x_vg5qr_side 0.32
+vwire metal2 $x_vg5qr_b [dget qb_m5 pad_y] $y_vg5qr 0.32
+
+# ring the quad with substrate taps that join the rail tap
+set x_ring_left [expr {[cx qb_dl 0] - 0.75}]
+set x_ring_right [expr {$x_vg5qr_side + 0.75}]
+foreach x [list $x_ring_left $x_ring_right] {
+    rect psubdiff [expr {$x - 0.205}] 0.715 [expr {$x + 0.205}] [expr {$y_ring + 0.205}]
+    rect psubdiffcont [expr {$x - 0.085}] 1.2 [expr {$x + 0.085}] [expr {$y_ring - 0.35}]
+    rect locali [expr {$x - 0.085}] 0.835 [expr {$x + 0.085}] [expr {$y_ring + 0.085}]
+}
+rect psubdiff [expr {$x_ring_left - 0.205}] [expr {$y_ring - 0.205}] [expr {$x_ring_right + 0.205}] [expr {$y_ring + 0.205}]
+rect psubdiffcont [expr {$x_ring_left + 0.35}] [expr {$y_ring - 0.085}] [expr {$x_ring_right - 0.35}] [expr {$y_ring + 0.085}]
+rect locali [expr {$x_ring_left - 0.085}] [expr {$y_ring - 0.085}] [expr {$x_ring_right + 0.085}] [expr {$y_ring + 0.085}]
 
 # contact the rail tap clear of the stripes that land there
 for {set x 1.0} {$x < $cell_width - 0.5} {set x [expr {$x + 1.0}]} {
@@ -597,13 +653,11 @@ foreach bit {4 3 2 1 0} {
 set x [tcl::mathfunc::min {*}$bus_span(IQ)]
 port_label IQ metal3 [expr {$x - 0.2}] [expr {$y_bus(IQ) - 0.2}] [expr {$x + 0.2}] [expr {$y_bus(IQ) + 0.2}] $index
 incr index
-set y [dget m1 pad_y]
-port_label VCM metal1 [gx m1 0] [expr {$y - 0.115}] [gx m1 3] [expr {$y + 0.115}] $index
+port_label VCM metal3 $x_vcm_a [expr {$y_vcm - 0.2}] $x_vcm_b [expr {$y_vcm + 0.2}] $index
 incr index
 port_label VG5Q metal2 [expr {$x_vg5q - 0.6}] [expr {$y_strap(vg5q) - 0.16}] $x_vg5q [expr {$y_strap(vg5q) + 0.16}] $index
 incr index
-set y [dget m5 pad_y]
-port_label VG5QR metal1 [gx m5 0] [expr {$y - 0.115}] [gx m5 3] [expr {$y + 0.115}] $index
+port_label VG5QR metal2 [expr {$x_vg5qr_side - 0.16}] [dget qa_m5 pad_y] [expr {$x_vg5qr_side + 0.16}] $y_vg5qr $index
 incr index
 port_label VDD metal1 [expr {$x_left - 0.115}] $y_strap(vdd) [expr {$x_left + 0.115}] [expr {$y_strap(vdd) + 4.0}] $index
 incr index
