@@ -261,3 +261,11 @@ Q DAC bench read vectors from a destroyed plot
    The Q DAC cell bench first computed the code ratio from vectors of earlier
    operating points, which ngspice had moved to other plots, so the ratio was
    void. The bench now carries each current into the ratio as a shell variable.
+
+Q DAC replica quad spacing
+   The first cross-quad of the servo replicas failed metal1 spacing in both DRC
+   decks, because each gate pad took its via above the middle contact of its
+   device, 0.12 um from that contact's metal1. The vias now sit over a gate
+   centre. Magic's own check in the script also found the contact rows of the
+   substrate ring 0.12 um apart at its corners, so the rows now stop 0.35 um
+   short of each corner.
