@@ -8,6 +8,7 @@ yarnel_core block testbench
 .options num_threads=1
 .include ../build/xschem/yarnel_ota.spice
 .include ../spice/yarnel_core.spice
+.include ../build/xschem/yarnel_buf.spice
 
 * supplies, the core's own ramps from zero in the transient only
 * The AC analyses take the PWL value at time zero as the operating point, so
@@ -48,9 +49,13 @@ rin inns inn 1k
 
 xcore inp inn bpp bpn lpp lpn sbpp sbpn slpp slpn vcmb vg5 vg5q vddc 0 yarnel_core
 
-* output follower gates
-cbufp bpp 0 50f
-cbufn bpn 0 50f
+* output buffer on BP, its sinks from the bias block's W=2 L=2 diode at 1.5 uA,
+* each output on the comparator's 0.5 pF
+ibb vdd vbb dc 1.5u
+xbb vbb vbb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf bpp bpn outp outn vbb vdd 0 yarnel_buf
+coutp outp 0 0.5p
+coutn outn 0 0.5p
 
 * sense ties, opened into a CM loop break by alter
 * Closed, 1 ohm ties each sense node to its output. Open, the tie goes to
@@ -118,6 +123,13 @@ foreach pct 60 80 100
   echo vg5q_$pct = $&v(vg5q)
   let bias_err = abs(v(vcmb)-v(vcm)) + abs(v(vg5)-v(vg5r)) + abs(v(vg5q)-v(vg5qr))
   echo core_current_$pct = $&icore
+
+  * output common mode, and the sinks' margin over V_DSAT when each output is
+  * 50 mV below it, the negative peak of a 200 mVpp differential output
+  let out_cm = (v(outp)+v(outn))/2
+  let sink_margin = out_cm - 0.05 - max(@m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xbuf.xmsn.msky130_fd_pr__nfet_01v8[vdsat])
+  echo out_cm_$pct = $&out_cm
+  echo sink_margin_$pct = $&sink_margin
   echo bp_cm_offset_$pct = $&bp_cm_off
   echo lp_cm_offset_$pct = $&lp_cm_off
   if abs(vr_v - 0.15) > 1e-3 | abs(v(dq) - 0.9) > 1e-3 | bias_err > 1e-4

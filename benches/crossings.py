@@ -32,7 +32,7 @@ BLOCKS = (
                                "startup_settle_us_1u")),
     ("Q DAC", "qdac_block.sp", ("i_q_ua", "vg5q", "iq_step_max_pct", "gq_step_max_pct", "gq_span",
                                 "loop_pm_min_deg", "startup_settle_us_1u")),
-    ("core", "core_block.sp", ("vcm", "core_current_80", "f0_80", "q_80", "bp_cm_offset_80", "bp_cm_pm",
+    ("core", "core_block.sp", ("vcm", "core_current_80", "f0_80", "q_80", "bp_cm_offset_80", "out_cm_80", "sink_margin_80", "bp_cm_pm",
                                "lp_cm_pm", "ring_ratio")),
 )
 
