@@ -11,6 +11,9 @@ REPLICAS = 3
 DAC_DIODE_UNITS = 77
 DAC_REFERENCE = 4
 
+# dummy devices of the drawn f0 DAC: two rows of three columns of four gates
+DAC_DUMMIES = 24
+
 # Q DAC settings: I_Q = I_uq (N0Q + code), I_uq / I_h = 1 / (QDAC_DIODE_UNITS Q_REPLICAS)
 N0Q = 33
 Q_REPLICAS = 2
@@ -29,9 +32,13 @@ UNIT_M5 = (0.6, 2, 2)
 FOLLOWER = (16, 4)
 R_IN = dict(w=0.35, l=35, model="res_high_po_0p35")
 
-# core resistor R_B, its copy R_x for V_R, and the core mirror device (W, L) at 1 uA
-R_B = dict(w=1, l=202)
-R_X = dict(w=1, l=460)
+# core resistor R_B and its copy R_x for V_R, as series segments of one unit so
+# that the layout can interleave them, and the core mirror device (W, L) at 1 uA.
+# The unit length keeps R_B at its former single 202 um resistor (each segment
+# adds a head), and R_x = 25 units stands for the former 460 um.
+R_UNIT = dict(w=1, l=17.3)
+R_B_SEGMENTS = 11
+R_X_SEGMENTS = 25
 PB_UNIT = (4, 20)
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -195,8 +202,22 @@ def replica(sheet, prefix, count, drain, gate1, source, gate5):
         sheet.nmos(bus(f"M5{prefix}{chr(65 + k)}", count), chain[k], gate5, chain[k + 1], w5, l5)
 
 
+class DrawnSheet(Sheet):
+    """Sheet of a drawn block: its extraction gives the wire loads, so no estimates."""
+
+    def wire(self, name, net, value):
+        pass
+
+
+def resistor_chain(sheet, prefix, top, bottom, count):
+    """count unit segments of res_high_po in series from top to bottom."""
+    nets = [top] + [f"{prefix}_{k}" for k in range(1, count)] + [bottom]
+    for k in range(count):
+        sheet.resistor(f"{prefix}{k}", nets[k], nets[k + 1], **R_UNIT)
+
+
 def bias_sheet():
-    sheet = Sheet()
+    sheet = DrawnSheet()
 
     # ports in symbol order
     pins = ["F0_5", "F0_4", "F0_3", "F0_2", "F0_1", "F0_0"]
@@ -211,20 +232,17 @@ def bias_sheet():
     sheet.group("constant-gm core and start-up", 0, 0)
     sheet.nmos("MN1", "NB", "NB", "VSS", 8, 16)
     sheet.nmos("MN2", "PB", "NB", "NR", 8, 16, mult=4)
-    sheet.resistor("RB", "NR", "VSS", **R_B)
+    resistor_chain(sheet, "RB", "NR", "VSS", R_B_SEGMENTS)
     sheet.pmos("MP1", "PB", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
     sheet.pmos("MP2", "NB", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
     sheet.pmos("MSTART1", "SU1", "VSS", "VDD", 0.5, 20)
     sheet.pmos("MSTART2", "SU", "VSS", "SU1", 0.5, 20)
     sheet.nmos("MSTART3", "SU", "NB", "VSS", 8, 0.5)
     sheet.nmos("MSTART4", "PB", "SU", "NB", 1, 1)
-    for net, value in (("NB", "5f"), ("NR", "5f"), ("PB", "10f"),
-                       ("SU", "2f"), ("SU1", "2f")):
-        sheet.wire(f"C{net}", net, value)
 
     sheet.group("core copies: V_R, VBB, servo tail, DAC reference", 0, 900)
     sheet.pmos("MPR", "VR", "PB", "VDD", *PB_UNIT, model="pfet_01v8_lvt")
-    sheet.resistor("RX", "VR", "VSS", **R_X)
+    resistor_chain(sheet, "RX", "VR", "VSS", R_X_SEGMENTS)
     sheet.pmos("MPB", "VBB", "PB", "VDD", 0.75 * PB_UNIT[0], PB_UNIT[1] / 2, model="pfet_01v8_lvt")
     sheet.nmos("MBB", "VBB", "VBB", "VSS", 2, 2)
     sheet.pmos("MPT", "TAIL", "PB", "VDD", PB_UNIT[0], PB_UNIT[1] / 2, model="pfet_01v8_lvt")
@@ -233,8 +251,6 @@ def bias_sheet():
     # Hold the DAC gate line low until the core runs, so that it charges up
     # through the reference diode instead of slewing down on its own current.
     sheet.nmos("MNC", "PD", "SU", "VSS", 1, 1)
-    for net, value in (("VR", "10f"), ("TAIL", "5f"), ("PD", "20f")):
-        sheet.wire(f"C{net}", net, value)
 
     sheet.group("f0 servo amplifier", 0, 1700)
     # Tie the pair's well to its source to keep the tail in saturation at 1.62 V and -40 C.
@@ -254,14 +270,11 @@ def bias_sheet():
 
     # Add 2 pF at VG5 to bring the loop's crossing under the mirror poles.
     sheet.mim("CG5", "VG5", "VSS", 32, 32)
-    for net, value in (("OA", "5f"), ("OB", "5f"), ("OC", "5f"), ("SR", "10f")):
-        sheet.wire(f"C{net}", net, value)
 
     sheet.group("replica and IQ copy", 0, 2500)
     # replica of the unit halves, and a copy of one half for IQ
     replica(sheet, "R", REPLICAS, "VCM", "VCM", "SR", "VG5R")
     replica(sheet, "Q", 1, "IQ", "VCM", "SQ", "VG5")
-    sheet.wire("CSQ", "SQ", "2f")
 
     sheet.group("f0 DAC (generated), code buffers", 1200, 0)
     sheet.note(f"Every unit is a stack of {F0_UNIT['stack']} {F0_UNIT['model']} "
@@ -273,9 +286,11 @@ def bias_sheet():
     # reference diode of unit stacks, then the DAC
     unit_array(sheet, "UD", DAC_DIODE_UNITS, "PD", "PD", F0_UNIT)
     switched_dac(sheet, "U", 6, N0, "PD", "VCM", F0_UNIT)
-    for bit in range(6):
-        sheet.wire(f"CBN{bit}", f"BN{bit}", "2f")
-        sheet.wire(f"CBP{bit}", f"BP{bit}", "2f")
+
+    # The dummy rows of the drawn array share the units' gate poly, so their
+    # devices sit on PD with both contacts on VDD and stay in the netlist.
+    sheet.pmos(bus("MUDUMMY", DAC_DUMMIES), "VDD", "PD", "VDD",
+               F0_UNIT["w"], F0_UNIT["l"], model=F0_UNIT["model"])
     return sheet, ports
 
 
