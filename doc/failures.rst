@@ -247,3 +247,29 @@ Model transient behind the tester
    check. The input unit's delay only turns the phase of the drive, so it is
    left out of the model, and the other units take theirs on the filter's own
    nodes.
+
+Top plate of the bias block's MIM capacitor
+   LVS on the GDS found the top plate of CG5 on a net of its own, while an
+   extraction of the Magic cell had it on VG5. The first metal4 strap ran to the
+   generator's metal4 strip along the right edge, which is the bottom plate, and
+   the via3 that then joined the strap to VG5 was drawn 0.2 um square, so Magic
+   wrote no cut for it in the GDS. The strap now leaves the top plate over its
+   upper edge, and every via3 is drawn with its 0.06 um border.
+
+Dummy rows of the f0 DAC in LVS
+   LVS counted one pfet too many on PD, because the dummy rows of the DAC array
+   share the units' overlapped gate poly. Their contacts are on VDD but their
+   gates on PD, so they are not shorted devices and stay in the extraction. The
+   schematic now holds them (MUDUMMY, 48 devices).
+
+Taps of the f0 DAC array
+   Magic's LU.3 rule found 551 points of pdiff more than 15 um from an n-tap,
+   because the 41 rows of the array (47 um) had a tap along the top only. The
+   array is now split at its centre into two halves of 21 and 22 rows, each with
+   a dummy row at both ends, and n-taps run below, between and above the halves.
+
+Bus spacing in the bias block's channels
+   Two buses of different nets on one channel track came 0.1 um apart once the
+   buses were widened to 0.4 um to cover their via pads, which had left notches.
+   The track packing now keeps the bus width plus 0.2 um between the ends of two
+   buses.

@@ -5,7 +5,9 @@ set port_order {F0_5 F0_4 F0_3 F0_2 F0_1 F0_0 VCM VG5 VG5R IQ VBB VDD VSS}
 # f0 DAC array: three column devices of two unit stacks a row
 # Each row of a column device holds a left and a right unit, each two gates
 # of W 0.5 L 20 with the drain at the outer contact and VDD in the middle.
-# Rows 0 and 40 are dummies, and the units sit in rows 1 to 39.
+# Rows 0 and 40 are dummies, and the units sit in rows 1 to 39. The array
+# is drawn as two halves (rows 0 to 19 and 20 to 40), each with one more
+# dummy row against the tap row between them.
 set dac_rows 41
 set dac_columns 3
 set unit_w 0.5
@@ -634,8 +636,20 @@ for {set k $row_count} {$k > 0} {incr k -1} {
     set y [expr {$y + 0.4}]
 }
 set y [set_tracks c0.hi $y -1]
-set dac_y [expr {$y + 1.0}]
-set dac_top [expr {$dac_y + ($dac_rows - 1) * $row_pitch + 0.5}]
+# The array is split at the centre by a tap row, and each half gets a dummy
+# row against it, because no pdiff may lie 15 um or more from an n-tap (LU.3).
+set dac_y [expr {$y + 2.2}]
+set low_tap_y [expr {$dac_y - 1.1}]
+set mid_tap_y [expr {$dac_y + $centre_row * $row_pitch + 0.5 + 0.85}]
+set upper_y [expr {$mid_tap_y + 1.3}]
+proc dac_row_y {r} {
+    global dac_y upper_y row_pitch centre_row
+    if {$r < $centre_row} {
+        return [expr {$dac_y + $r * $row_pitch}]
+    }
+    return [expr {$upper_y + ($r - $centre_row + 1) * $row_pitch}]
+}
+set dac_top [expr {[dac_row_y [expr {$dac_rows - 1}]] + 0.5}]
 set tap_y [expr {$dac_top + 0.85}]
 set block_top [expr {$tap_y + 0.8}]
 
@@ -719,50 +733,64 @@ foreach net [array names trunk] {
 
 # ---------------------------------------------------------------------------
 
-# place the DAC columns and their dummy edge columns
-set dac_opts {m 41 poverlap 1 viagate 0}
-for {set d 0} {$d < $dac_columns} {incr d} {
-    place dac$d $pfet $unit_w $unit_l 4 $dac_x($d) $dac_y {*}$dac_opts
+# place the two halves of the DAC columns and their dummy edge columns
+set halves_y [list $dac_y $upper_y]
+set half_rows [list [expr {$centre_row + 1}] [expr {$dac_rows - $centre_row + 1}]]
+foreach half_y $halves_y rows $half_rows part {low high} {
+    for {set d 0} {$d < $dac_columns} {incr d} {
+        place dac${d}_$part $pfet $unit_w $unit_l 4 $dac_x($d) $half_y m $rows poverlap 1 viagate 0
+    }
+    foreach {name x} [list dac_dl $dac_x0 dac_dr $dac_right_dummy] {
+        place ${name}_$part $pfet $unit_w 1 1 $x $half_y m $rows poverlap 1
+    }
 }
-foreach {name x} [list dac_dl $dac_x0 dac_dr $dac_right_dummy] {
-    place $name $pfet $unit_w 1 1 $x $dac_y m 41 poverlap 1
-    rect metal1 [expr {$x - 0.26}] [expr {$dac_y - 0.5}] [expr {$x + 1.26}] $tap_y
+foreach x [list $dac_x0 $dac_right_dummy] {
+    rect metal1 [expr {$x - 0.26}] [expr {$low_tap_y - 0.2}] [expr {$x + 1.26}] $tap_y
 }
 
 # tie every contact of the dummy rows to VDD
-foreach r [list 0 [expr {$dac_rows - 1}]] {
-    set y [expr {$dac_y + $r * $row_pitch + 0.25}]
+set dummy_rows [list $dac_y [expr {$dac_y + $centre_row * $row_pitch}] $upper_y [dac_row_y [expr {$dac_rows - 1}]]]
+foreach dummy_y $dummy_rows {
+    set y [expr {$dummy_y + 0.25}]
     for {set d 0} {$d < $dac_columns} {incr d} {
         hwire metal1 $y [dac_cx $d 0] [dac_cx $d 4]
     }
 }
 
-# run VDD up the middle contacts to the tap along the top
+# run VDD up the middle contacts of each half to the tap above it
 for {set d 0} {$d < $dac_columns} {incr d} {
-    vwire metal1 [dac_cx $d 2] [expr {$dac_y + 0.25}] $tap_y
+    vwire metal1 [dac_cx $d 2] [expr {$dac_y + 0.25}] $mid_tap_y
+    vwire metal1 [dac_cx $d 2] [expr {$upper_y + 0.25}] $tap_y
 }
+
+# draw the taps below, between and above the halves
 set tap_x1 [expr {$dac_x0 - 0.5}]
 set tap_x2 [expr {$dac_right_dummy + 1.8}]
-rect nsubdiff $tap_x1 [expr {$tap_y - 0.2}] $tap_x2 [expr {$tap_y + 0.21}]
-rect nsubdiffcont [expr {$tap_x1 + 0.12}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.12}] [expr {$tap_y + 0.085}]
-rect locali [expr {$tap_x1 + 0.05}] [expr {$tap_y - 0.085}] [expr {$tap_x2 - 0.05}] [expr {$tap_y + 0.085}]
-for {set x [expr {$tap_x1 + 0.4}]} {$x < $tap_x2 - 0.3} {set x [expr {$x + 1.0}]} {
-    square mcon $x $tap_y 0.085
+foreach y [list $low_tap_y $mid_tap_y $tap_y] {
+    rect nsubdiff $tap_x1 [expr {$y - 0.2}] $tap_x2 [expr {$y + 0.21}]
+    rect nsubdiffcont [expr {$tap_x1 + 0.12}] [expr {$y - 0.085}] [expr {$tap_x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali [expr {$tap_x1 + 0.05}] [expr {$y - 0.085}] [expr {$tap_x2 - 0.05}] [expr {$y + 0.085}]
+    for {set x [expr {$tap_x1 + 0.4}]} {$x < $tap_x2 - 0.3} {set x [expr {$x + 1.0}]} {
+        square mcon $x $y 0.085
+    }
+    hwire metal1 $y $tap_x1 $tap_x2 0.4
 }
-hwire metal1 $tap_y $tap_x1 $tap_x2 0.4
-rect nwell [expr {$tap_x1 - 0.2}] [expr {$dac_y - 0.7}] [expr {$tap_x2 + 0.2}] [expr {$tap_y + 0.4}]
+rect nwell [expr {$tap_x1 - 0.2}] [expr {$low_tap_y - 0.4}] [expr {$tap_x2 + 0.2}] [expr {$tap_y + 0.4}]
 vwire metal3 $vdd_drop $bus_y(c1.hi,VDD) $tap_y $trunk_width
 via1 $vdd_drop $tap_y
 via2 $vdd_drop $tap_y
 
-# join the gates along the bottom pads to PD
+# join the gates of each half along its bottom pads to PD
 set bar_y [expr {$dac_y - 0.32}]
-for {set d 0} {$d < $dac_columns} {incr d} {
-    for {set i 0} {$i < 4} {incr i} {
-        square mcon [expr {$dac_x($d) + $i * ($unit_l + 0.29) + $unit_l / 2.0}] $bar_y 0.085
+set upper_bar_y [expr {$upper_y - 0.32}]
+foreach y [list $bar_y $upper_bar_y] {
+    for {set d 0} {$d < $dac_columns} {incr d} {
+        for {set i 0} {$i < 4} {incr i} {
+            square mcon [expr {$dac_x($d) + $i * ($unit_l + 0.29) + $unit_l / 2.0}] $y 0.085
+        }
     }
+    hwire metal1 $y [expr {[dac_cx 0 0] + 0.5}] [expr {[dac_cx 2 4] - 0.5}] 0.29
 }
-hwire metal1 $bar_y [expr {[dac_cx 0 0] + 0.5}] [expr {[dac_cx 2 4] - 0.5}] 0.29
 
 # join each unit drain to the track of its net
 for {set d 0} {$d < $dac_columns} {incr d} {
@@ -775,15 +803,18 @@ for {set d 0} {$d < $dac_columns} {incr d} {
         for {set r 1} {$r < 2 * $centre_row} {incr r} {
             set net $unit($r,[expr {2 * $d + $side}])
             set x [slot_x $d $side [lsearch $dac_nets $net]]
-            set y [expr {$dac_y + $r * $row_pitch + 0.25}]
+            set y [expr {[dac_row_y $r] + 0.25}]
             hwire metal1 $y $contact $x
             via1 $x $y
             via2 $x $y
             set track_top($net) $y
         }
         set x [slot_x $d $side 0]
-        via1 $x $bar_y
-        via2 $x $bar_y
+        foreach y [list $bar_y $upper_bar_y] {
+            via1 $x $y
+            via2 $x $y
+        }
+        set track_top(PD) [expr {max($track_top(PD), $upper_bar_y)}]
         foreach net $dac_nets {
             if {$track_top($net) eq ""} continue
             set x [slot_x $d $side [lsearch $dac_nets $net]]
@@ -795,7 +826,7 @@ for {set d 0} {$d < $dac_columns} {incr d} {
 # ---------------------------------------------------------------------------
 
 # draw CG5 and drop its plates to their buses
-set cap_y [expr {$dac_y + ($dac_rows * $row_pitch - $cap_size) / 2.0}]
+set cap_y [expr {($dac_y + $dac_top - $cap_size) / 2.0}]
 box values [grid $cap_x] [grid $cap_y] [grid $cap_x] [grid $cap_y]
 # The generator stops at 30 um a side unless its limits are raised, and CG5 is one 32 um plate.
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcg5 w $cap_size l $cap_size wmax $cap_size lmax $cap_size

@@ -11,8 +11,8 @@ REPLICAS = 3
 DAC_DIODE_UNITS = 77
 DAC_REFERENCE = 4
 
-# dummy devices of the drawn f0 DAC: two rows of three columns of four gates
-DAC_DUMMIES = 24
+# dummy devices of the drawn f0 DAC: four rows of three columns of four gates
+DAC_DUMMIES = 48
 
 # Q DAC settings: I_Q = I_uq (N0Q + code), I_uq / I_h = 1 / (QDAC_DIODE_UNITS Q_REPLICAS)
 N0Q = 33
