@@ -15,14 +15,255 @@ set unit_l 20
 set row_pitch 1.14
 set column_gap 1.6
 set track_pitch 1.2
-set dac_nets {PD UF_D U5_D U4_D U3_D U2_D U1_D U0_D}
-set groups {UD PD 38 UF UF_D 47 U5 U5_D 16 U4 U4_D 8 U3 U3_D 4 U2 U2_D 2 U1 U1_D 1}
 
-# channel tracks and the metal3 trunks that join them
+# unit drains by row from the bottom (rows 1 to 39), units left to right
+# D marks a diode unit, F a fixed unit and a digit a unit of that bit. Row r is the mirror image of row 40 - r, so every bit has its centroid on
+# the array centre, and the LSB and one diode unit sit beside the centre.
+set dac_nets {D PD F UF_D 5 U5_D 4 U4_D 3 U3_D 2 U2_D 1 U1_D 0 U0_D}
+set dac_units {D 77 F 94 5 32 4 16 3 8 2 4 1 2 0 1}
+set pattern {
+    {F D 5 F D F}
+    {F D 5 F D 4}
+    {3 F D F D 5}
+    {F D 4 F D F}
+    {5 F D 2 F D}
+    {F D F 5 D F}
+    {4 D F 5 F D}
+    {D 5 F D F 3}
+    {F 4 D F F D}
+    {D 1 F D F 5}
+    {F 5 D F 4 F}
+    {D F 5 D F D}
+    {F 3 D F 5 F}
+    {5 F D F 4 D}
+    {D F D F 2 D}
+    {F 4 D F 5 F}
+    {D F 5 D F 3}
+    {F 5 D F F D}
+    {D 4 F D F 5}
+    {F D 0 D D F}
+    {5 F D F 4 D}
+    {D F F D 5 F}
+    {3 F D 5 F D}
+    {F 5 F D 4 F}
+    {D 2 F D F D}
+    {D 4 F D F 5}
+    {F 5 F D 3 F}
+    {D F D 5 F D}
+    {F 4 F D 5 F}
+    {5 F D F 1 D}
+    {D F F D 4 F}
+    {3 F D F 5 D}
+    {D F 5 F D 4}
+    {F D 5 F D F}
+    {D F 2 D F 5}
+    {F D F 4 D F}
+    {5 D F D F 3}
+    {4 D F 5 D F}
+    {F D F 5 D F}
+}
+
+# device rows below the DAC, top to bottom
+# Each row lists its devices as name, model, W, L, fingers, gate nets and
+# contact nets, placed left to right, and "-" marks a contact left open.
+# Gates rise to the channel above the row, sources and drains drop to the
+# channel below it.
+set rows {
+    switches p {
+        MSUF   plvt 1 0.5 1 {VSS} {VCM UF_D}
+        SW5    plvt 1 0.5 2 {BN5 BP5} {VCM U5_D VSS}
+        BUF5P  pfet 0.84 0.15 1 {F0_5} {BN5 VDD}
+        BUF5Q  pfet 0.84 0.15 1 {BN5} {VDD BP5}
+        SW4    plvt 1 0.5 2 {BN4 BP4} {VCM U4_D VSS}
+        BUF4P  pfet 0.84 0.15 1 {F0_4} {BN4 VDD}
+        BUF4Q  pfet 0.84 0.15 1 {BN4} {VDD BP4}
+        SW3    plvt 1 0.5 2 {BN3 BP3} {VCM U3_D VSS}
+        BUF3P  pfet 0.84 0.15 1 {F0_3} {BN3 VDD}
+        BUF3Q  pfet 0.84 0.15 1 {BN3} {VDD BP3}
+        SW2    plvt 1 0.5 2 {BN2 BP2} {VCM U2_D VSS}
+        BUF2P  pfet 0.84 0.15 1 {F0_2} {BN2 VDD}
+        BUF2Q  pfet 0.84 0.15 1 {BN2} {VDD BP2}
+        SW1    plvt 1 0.5 2 {BN1 BP1} {VCM U1_D VSS}
+        BUF1P  pfet 0.84 0.15 1 {F0_1} {BN1 VDD}
+        BUF1Q  pfet 0.84 0.15 1 {BN1} {VDD BP1}
+        SW0    plvt 1 0.5 2 {BN0 BP0} {VCM U0_D VSS}
+        BUF0P  pfet 0.84 0.15 1 {F0_0} {BN0 VDD}
+        BUF0Q  pfet 0.84 0.15 1 {BN0} {VDD BP0}
+    }
+    logic n {
+        BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
+        BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
+        BUF4N  nfet 0.42 0.15 1 {F0_4} {BN4 VSS}
+        BUF4O  nfet 0.42 0.15 1 {BN4} {VSS BP4}
+        BUF3N  nfet 0.42 0.15 1 {F0_3} {BN3 VSS}
+        BUF3O  nfet 0.42 0.15 1 {BN3} {VSS BP3}
+        BUF2N  nfet 0.42 0.15 1 {F0_2} {BN2 VSS}
+        BUF2O  nfet 0.42 0.15 1 {BN2} {VSS BP2}
+        BUF1N  nfet 0.42 0.15 1 {F0_1} {BN1 VSS}
+        BUF1O  nfet 0.42 0.15 1 {BN1} {VSS BP1}
+        BUF0N  nfet 0.42 0.15 1 {F0_0} {BN0 VSS}
+        BUF0O  nfet 0.42 0.15 1 {BN0} {VSS BP0}
+        MBOOST nfet 1 0.5 1 {VCM} {VDD VG5}
+        MSTART4 nfet 1 1 1 {SU} {PB NB}
+        MNC    nfet 1 1 1 {SU} {PD VSS}
+        MBB    nfet 2 2 1 {VBB} {VBB VSS}
+        DR1    nfet 1 1 1 {VSS} {VSS VSS}
+        R1A0   nfet 1 1 2 {VCM VCM} {SR VCM SR}
+        R1A1   nfet 1 1 2 {VCM VCM} {SR VCM SR}
+        Q1A    nfet 1 1 2 {VCM VCM} {SQ IQ SQ}
+        R1A2   nfet 1 1 2 {VCM VCM} {SR VCM SR}
+        DR2    nfet 1 1 1 {VSS} {VSS VSS}
+        DR3    nfet 0.6 2 1 {VSS} {VSS VSS}
+        R5A0   nfet 0.6 2 2 {VG5R VG5R} {VSS - SR}
+        R5A1   nfet 0.6 2 2 {VG5R VG5R} {VSS - SR}
+        Q5A    nfet 0.6 2 2 {VG5 VG5} {VSS - SQ}
+        R5A2   nfet 0.6 2 2 {VG5R VG5R} {VSS - SR}
+        DR4    nfet 0.6 2 1 {VSS} {VSS VSS}
+        MA3    nfet 4 20 1 {OA} {OA VSS}
+        MA5    nfet 4 20 1 {OA} {VG5 VSS}
+        MA6    nfet 4 20 1 {OB} {OC VSS}
+        MA4    nfet 4 20 1 {OB} {OB VSS}
+    }
+    mirror p {
+        DP1    plvt 3 10 1 {VDD} {VDD VDD}
+        MPB    plvt 3 10 1 {PB} {VBB VDD}
+        MP2    plvt 4 20 1 {PB} {NB VDD}
+        MP1    plvt 4 20 1 {PB} {VDD PB}
+        MPR    plvt 4 20 1 {PB} {VDD VR}
+        MPT    plvt 4 10 1 {PB} {VDD TAIL}
+        DP2    plvt 4 10 1 {VDD} {VDD VDD}
+        QUAD   well TAIL 0 0 {} {}
+        MA1A   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
+        MA2A   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
+    }
+    servo p {
+        MA7    pfet 4 10 1 {OC} {OC VDD}
+        MA8    pfet 4 10 1 {OC} {VDD VG5}
+        MSTART pfet 0.5 20 2 {VSS VSS} {VDD - SU}
+        QUAD   well TAIL 0 0 {} {}
+        MA2B   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
+        MA1B   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
+    }
+    core n {
+        DN1    nfet 8 16 1 {VSS} {VSS VSS}
+        MND1   nfet 8 16 1 {NB} {PD VSS}
+        MN2A   nfet 8 16 1 {NB} {NR PB}
+        MND2   nfet 8 16 1 {NB} {PD VSS}
+        MN2B   nfet 8 16 1 {NB} {NR PB}
+        MN1    nfet 8 16 1 {NB} {NB VSS}
+        MN2C   nfet 8 16 1 {NB} {PB NR}
+        MND3   nfet 8 16 1 {NB} {VSS PD}
+        MN2D   nfet 8 16 1 {NB} {PB NR}
+        MND4   nfet 8 16 1 {NB} {VSS PD}
+        DN2    nfet 8 16 1 {VSS} {VSS VSS}
+        MSTART3 nfet 2 0.5 4 {NB NB NB NB} {SU VSS SU VSS SU}
+    }
+}
+
+# metal2 tracks of each channel, from its row outward
+# Nets that share a track keep apart along it.
+set channels {
+    switches.gates {
+        {BN5 BN4 F0_2 F0_0}
+        {VSS}
+        {F0_5 BP4 BN2 BN0}
+        {BP5 BP3 BP0}
+        {F0_4 F0_3 F0_1}
+        {BN3 BN1}
+        {BP2}
+        {BP1}
+    }
+    switches.contacts {
+        {VDD VG5}
+        {BN5 BP5 BN3 U1_D}
+        {VCM BN0}
+        {UF_D}
+        {U5_D}
+        {VSS}
+        {PD}
+        {U4_D}
+        {U3_D}
+        {BN4 BP3 BN1 U0_D}
+        {BP4 U2_D}
+        {BN2 BP1 BP0}
+        {BP2}
+    }
+    logic.gates {
+        {BN5 F0_4 F0_1 VSS OB}
+        {F0_5 BN4 F0_0 VG5R OA}
+        {F0_3 BN1 VG5}
+        {BN3}
+        {F0_2 BN0}
+        {BN2}
+        {VBB}
+        {VCM}
+        {SU}
+    }
+    logic.contacts {
+        {VSS}
+        {BN5 BP5 BP1 SQ OA NR}
+        {BN4 BN0 IQ OC OB}
+        {BP4 VBB SR VR}
+        {BN3}
+        {BP3}
+        {BN2}
+        {BP2}
+        {BN1}
+        {BP0}
+        {VDD}
+        {VG5}
+        {PB}
+        {VCM}
+        {NB}
+        {PD}
+    }
+    mirror.gates {
+        {VDD VR}
+        {PB}
+        {SR}
+    }
+    mirror.contacts {
+        {VDD OA}
+        {VBB NB OB}
+        {PB VR}
+        {TAIL}
+    }
+    servo.gates {
+        {OC SR}
+        {VSS}
+        {VR}
+    }
+    servo.contacts {
+        {VDD SU OA}
+        {OC TAIL}
+        {VG5 OB}
+    }
+    core.gates {
+        {VSS}
+        {NB}
+    }
+    core.contacts {
+        {VSS}
+        {PD}
+        {NR}
+        {PB}
+        {NB}
+        {SU}
+    }
+}
+
+# metal3 trunks, each through every bus of its net, ports on to the lower edge
+set trunks {
+    F0_5 4.46    F0_4 12.93   F0_3 14.3    F0_2 18.47   F0_1 23.14   F0_0 27.81
+    BN5 1.67     BN4 16.94    BN3 26.11    BN2 30.48    BN1 33.15    BN0 35.82
+    BP5 15.62    BP4 19.79    BP3 29.16    BP2 31.83    BP1 34.5     BP0 37.17
+    VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   OC 63.515    VG5R 66.545
+    PB 80.135    VG5 86.305   SR 87.825    SU 110.785   NB 112.11    OA 113.5
+    TAIL 119.155 NR 120.52    VSS 128.455  PD 129.785   OB 136.05    VR 145.415
+}
 set bus_width 0.4
 set bus_pitch 0.6
 set trunk_width 0.4
-set trunk_space 0.9
 set tap_drop 1.1
 
 # R_B and R_x segments, left to right, with a dummy at each end
@@ -138,6 +379,7 @@ proc gx {name i} {
     return [expr {[dget $name x] + $i * [dget $name pitch] + [dget $name l] / 2.0}]
 }
 
+#
 # ---------------------------------------------------------------------------
 
 # start from an empty cell
@@ -149,130 +391,28 @@ drc off
 snap internal
 cellname create yarnel_bias
 load yarnel_bias -silent
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set plvt sky130_fd_pr__pfet_01v8_lvt
-
-# ---------------------------------------------------------------------------
-# device rows below the DAC, top to bottom
-# Each row lists its devices as name, model, W, L, fingers, gate nets and
-# contact nets, placed left to right. Gates rise to the channel above the
-# row, sources and drains drop to the channel below it.
-
-set rows {
-    switches p {
-        MSUF   plvt 1 0.5 1 {VSS} {VCM UF_D}
-        SW5    plvt 1 0.5 2 {BN5 BP5} {VCM U5_D VSS}
-        BUF5P  pfet 0.84 0.15 1 {F0_5} {BN5 VDD}
-        BUF5Q  pfet 0.84 0.15 1 {BN5} {VDD BP5}
-        SW4    plvt 1 0.5 2 {BN4 BP4} {VCM U4_D VSS}
-        BUF4P  pfet 0.84 0.15 1 {F0_4} {BN4 VDD}
-        BUF4Q  pfet 0.84 0.15 1 {BN4} {VDD BP4}
-        SW3    plvt 1 0.5 2 {BN3 BP3} {VCM U3_D VSS}
-        BUF3P  pfet 0.84 0.15 1 {F0_3} {BN3 VDD}
-        BUF3Q  pfet 0.84 0.15 1 {BN3} {VDD BP3}
-        SW2    plvt 1 0.5 2 {BN2 BP2} {VCM U2_D VSS}
-        BUF2P  pfet 0.84 0.15 1 {F0_2} {BN2 VDD}
-        BUF2Q  pfet 0.84 0.15 1 {BN2} {VDD BP2}
-        SW1    plvt 1 0.5 2 {BN1 BP1} {VCM U1_D VSS}
-        BUF1P  pfet 0.84 0.15 1 {F0_1} {BN1 VDD}
-        BUF1Q  pfet 0.84 0.15 1 {BN1} {VDD BP1}
-        SW0    plvt 1 0.5 2 {BN0 BP0} {VCM U0_D VSS}
-        BUF0P  pfet 0.84 0.15 1 {F0_0} {BN0 VDD}
-        BUF0Q  pfet 0.84 0.15 1 {BN0} {VDD BP0}
-    }
-    logic n {
-        BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
-        BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
-        BUF4N  nfet 0.42 0.15 1 {F0_4} {BN4 VSS}
-        BUF4O  nfet 0.42 0.15 1 {BN4} {VSS BP4}
-        BUF3N  nfet 0.42 0.15 1 {F0_3} {BN3 VSS}
-        BUF3O  nfet 0.42 0.15 1 {BN3} {VSS BP3}
-        BUF2N  nfet 0.42 0.15 1 {F0_2} {BN2 VSS}
-        BUF2O  nfet 0.42 0.15 1 {BN2} {VSS BP2}
-        BUF1N  nfet 0.42 0.15 1 {F0_1} {BN1 VSS}
-        BUF1O  nfet 0.42 0.15 1 {BN1} {VSS BP1}
-        BUF0N  nfet 0.42 0.15 1 {F0_0} {BN0 VSS}
-        BUF0O  nfet 0.42 0.15 1 {BN0} {VSS BP0}
-        MBOOST nfet 1 0.5 1 {VCM} {VDD VG5}
-        MSTART4 nfet 1 1 1 {SU} {PB NB}
-        MNC    nfet 1 1 1 {SU} {PD VSS}
-        MBB    nfet 2 2 1 {VBB} {VBB VSS}
-        DR1    nfet 1 1 1 {VSS} {VSS VSS}
-        R1A0   nfet 1 1 2 {VCM VCM} {SR VCM SR}
-        R1A1   nfet 1 1 2 {VCM VCM} {SR VCM SR}
-        Q1A    nfet 1 1 2 {VCM VCM} {SQ IQ SQ}
-        R1A2   nfet 1 1 2 {VCM VCM} {SR VCM SR}
-        DR2    nfet 1 1 1 {VSS} {VSS VSS}
-        DR3    nfet 0.6 2 1 {VSS} {VSS VSS}
-        R5A0   nfet 0.6 2 2 {VG5R VG5R} {VSS RM0 SR}
-        R5A1   nfet 0.6 2 2 {VG5R VG5R} {VSS RM1 SR}
-        Q5A    nfet 0.6 2 2 {VG5 VG5} {VSS QM SQ}
-        R5A2   nfet 0.6 2 2 {VG5R VG5R} {VSS RM2 SR}
-        DR4    nfet 0.6 2 1 {VSS} {VSS VSS}
-        MA3    nfet 4 20 1 {OA} {OA VSS}
-        MA5    nfet 4 20 1 {OA} {VG5 VSS}
-        MA6    nfet 4 20 1 {OB} {OC VSS}
-        MA4    nfet 4 20 1 {OB} {OB VSS}
-    }
-    mirror p {
-        DP1    plvt 3 10 1 {VDD} {VDD VDD}
-        MPB    plvt 3 10 1 {PB} {VBB VDD}
-        MP2    plvt 4 20 1 {PB} {NB VDD}
-        MP1    plvt 4 20 1 {PB} {VDD PB}
-        MPR    plvt 4 20 1 {PB} {VDD VR}
-        MPT    plvt 4 10 1 {PB} {VDD TAIL}
-        DP2    plvt 4 10 1 {VDD} {VDD VDD}
-        QUAD   well TAIL 0 0 {} {}
-        MA1A   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
-        MA2A   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
-    }
-    servo p {
-        MA7    pfet 4 10 1 {OC} {OC VDD}
-        MA8    pfet 4 10 1 {OC} {VDD VG5}
-        MSTART pfet 0.5 20 2 {VSS VSS} {VDD SU1 SU}
-        QUAD   well TAIL 0 0 {} {}
-        MA2B   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
-        MA1B   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
-    }
-    core n {
-        DN1    nfet 8 16 1 {VSS} {VSS VSS}
-        MND1   nfet 8 16 1 {NB} {PD VSS}
-        MN2A   nfet 8 16 1 {NB} {NR PB}
-        MND2   nfet 8 16 1 {NB} {PD VSS}
-        MN2B   nfet 8 16 1 {NB} {NR PB}
-        MN1    nfet 8 16 1 {NB} {NB VSS}
-        MN2C   nfet 8 16 1 {NB} {PB NR}
-        MND3   nfet 8 16 1 {NB} {VSS PD}
-        MN2D   nfet 8 16 1 {NB} {PB NR}
-        MND4   nfet 8 16 1 {NB} {VSS PD}
-        DN2    nfet 8 16 1 {VSS} {VSS VSS}
-        MSTART3 nfet 2 0.5 4 {NB NB NB NB} {SU VSS SU VSS SU}
-    }
-}
-
-set models [dict create nfet $nfet pfet $pfet plvt $plvt]
-set ports_set [lrange $port_order 0 end]
-set device_gap 1.2
-set row_start 2.0
-set well_gap 3.0
+set models [dict create nfet sky130_fd_pr__nfet_01v8 pfet sky130_fd_pr__pfet_01v8 \
+    plvt sky130_fd_pr__pfet_01v8_lvt]
+set pfet [dict get $models pfet]
 
 # ---------------------------------------------------------------------------
 
 # set the x of every device, the quad columns aligned across their two rows
+set device_gap 1.2
+set row_start 2.0
+set well_gap 3.0
 set quad_x 0
 foreach {row type list} $rows {
     set x $row_start
     foreach {name model w l nf gates contacts} $list {
         if {$model eq "well"} {
             set quad_x [expr {max($quad_x, $x + $well_gap)}]
-            continue
+            break
         }
         set x [expr {$x + $nf * ($l + 0.29) + $device_gap}]
     }
 }
 set rows_right 0
-set row_index 0
 foreach {row type list} $rows {
     set x $row_start
     set well($row) [list [list [expr {$type eq "p" ? "VDD" : "VSS"}] [expr {$x - 1.6}]]]
@@ -283,7 +423,7 @@ foreach {row type list} $rows {
             lappend well($row) [list $w [expr {$x - 1.6}]]
             continue
         }
-        dict set spec $name [dict create row $row index $row_index model [dict get $models $model] \
+        dict set spec $name [dict create row $row model [dict get $models $model] \
             w $w l $l nf $nf gates $gates contacts $contacts x $x]
         lappend row_devices($row) $name
         set x [expr {$x + $nf * ($l + 0.29) + $device_gap}]
@@ -292,23 +432,7 @@ foreach {row type list} $rows {
     set rows_right [expr {max($rows_right, $x)}]
     lappend row_list $row
     set row_type($row) $type
-    incr row_index
 }
-set row_count [llength $row_list]
-
-# find the gate and contact positions of a device before it is placed
-proc spec_cx {name j} {
-    global spec
-    set d [dict get $spec $name]
-    return [expr {[dict get $d x] - 0.145 + $j * ([dict get $d l] + 0.29)}]
-}
-proc spec_gx {name i} {
-    global spec
-    set d [dict get $spec $name]
-    return [expr {[dict get $d x] + $i * ([dict get $d l] + 0.29) + [dict get $d l] / 2.0}]
-}
-
-# ---------------------------------------------------------------------------
 
 # DAC geometry along x
 set dac_x0 [expr {$row_start + 0.5}]
@@ -321,97 +445,44 @@ proc dac_cx {d j} {
     global dac_x unit_l
     return [expr {$dac_x($d) - 0.145 + $j * ($unit_l + 0.29)}]
 }
-proc slot_x {d side index} {
-    global track_pitch
+
+# check the unit count and the centroid of each bit
+# A drain net has one metal3 track on each side of a column device, at a
+# fixed slot beside its outer contact.
+set centre_row 20
+foreach net [dict values $dac_nets] {
+    dict set count $net 0
+    dict set sum_r $net 0.0
+    dict set sum_u $net 0.0
+}
+set r 1
+foreach line $pattern {
+    for {set u 0} {$u < 6} {incr u} {
+        set net [dict get $dac_nets [lindex $line $u]]
+        set unit($r,$u) $net
+        dict incr count $net
+        dict set sum_r $net [expr {[dict get $sum_r $net] + $r}]
+        dict set sum_u $net [expr {[dict get $sum_u $net] + $u}]
+    }
+    incr r
+}
+foreach {key units} $dac_units {
+    set net [dict get $dac_nets $key]
+    set row [expr {[dict get $sum_r $net] / $units}]
+    set column [expr {[dict get $sum_u $net] / $units}]
+    puts [format "dac: %-5s %2d units, centroid row %.2f unit %.2f" $net [dict get $count $net] $row $column]
+    if {[dict get $count $net] != $units || abs($row - $centre_row) > 1e-6 || abs($column - 2.5) > 0.5} {
+        puts "error: $net is off the array centre or has the wrong unit count"
+        quit -noprompt
+    }
+}
+proc slot_x {d side net} {
+    global track_pitch dac_nets
+    set index [expr {[lsearch [dict values $dac_nets] $net]}]
     if {$side == 0} {
         return [expr {[dac_cx $d 0] + 1.5 + $index * $track_pitch}]
     }
     return [expr {[dac_cx $d 4] - 1.5 - $index * $track_pitch}]
-}
-
-# deal the unit pairs to the groups, point-symmetric about the array centre
-# Rows 1 to 20 are dealt in a serpentine, each cell and its mirror image to the
-# group that lags its share most, so every group spreads over the array. The
-# LSB and one diode unit take the two cells beside the centre.
-set centre_row 20
-set cells {}
-for {set r 1} {$r <= $centre_row} {incr r} {
-    set order [expr {$r % 2 ? {0 1 2 3 4 5} : {5 4 3 2 1 0}}]
-    foreach u $order {
-        if {$r == $centre_row && $u >= 2} continue
-        lappend cells [list $r $u]
-    }
-}
-set total 0
-foreach {group net pairs} $groups {
-    set dealt($group) 0
-    incr total $pairs
-}
-set k 0
-foreach cell $cells {
-    incr k
-    set best ""
-    foreach {group net pairs} $groups {
-        set lag [expr {$k * double($pairs) / $total - $dealt($group)}]
-        if {$best eq "" || $lag > $best_lag + 1e-9} {
-            set best $group
-            set best_lag $lag
-            set best_net $net
-        }
-    }
-    incr dealt($best)
-    lassign $cell r u
-    set unit($r,$u) $best_net
-    set unit([expr {2 * $centre_row - $r}],[expr {5 - $u}]) $best_net
-}
-set unit($centre_row,2) U0_D
-set unit($centre_row,3) PD
-
-# check the deal and the centroid of each group
-foreach net $dac_nets {
-    set count($net) 0
-    set sum_r($net) 0.0
-    set sum_u($net) 0.0
-}
-for {set r 1} {$r < 2 * $centre_row} {incr r} {
-    for {set u 0} {$u < 6} {incr u} {
-        set net $unit($r,$u)
-        incr count($net)
-        set sum_r($net) [expr {$sum_r($net) + $r}]
-        set sum_u($net) [expr {$sum_u($net) + $u}]
-    }
-}
-foreach {group net pairs} $groups {
-    set expected [expr {2 * $pairs + ($net eq "PD")}]
-    if {$count($net) != $expected} {
-        puts "error: $net has $count($net) units, not $expected"
-        quit -noprompt
-    }
-}
-foreach net $dac_nets {
-    puts [format "dac: %-5s %2d units, centroid row %.2f unit %.2f" $net $count($net) \
-        [expr {$sum_r($net) / $count($net)}] [expr {$sum_u($net) / $count($net)}]]
-}
-
-# note the metal3 tracks of the DAC drains, one slot per net and side
-set dac_levels {0 3}
-set obstacles {}
-foreach net $dac_nets {
-    set drops($net) {}
-}
-for {set d 0} {$d < $dac_columns} {incr d} {
-    foreach side {0 1} {
-        set used [list PD]
-        for {set r 1} {$r < 2 * $centre_row} {incr r} {
-            set net $unit($r,[expr {2 * $d + $side}])
-            if {[lsearch $used $net] < 0} {lappend used $net}
-        }
-        foreach net $used {
-            set x [slot_x $d $side [lsearch $dac_nets $net]]
-            lappend drops($net) $x
-            lappend obstacles [list $x 0 3]
-        }
-    }
 }
 
 # resistor row, right of the lower rows
@@ -421,191 +492,14 @@ proc resistor_x {i} {
     global resistor_x0 resistor_pitch
     return [expr {$resistor_x0 + 0.5 + $i * $resistor_pitch}]
 }
-set resistor_drops [list VSS [resistor_x 0] VR [resistor_x 1] NR [resistor_x 2] \
-    VSS [resistor_x [expr {$resistor_count - 1}]]]
-set resistor_level [expr {2 * ($row_count - 3) + 1}]
-foreach {net x} $resistor_drops {
-    lappend obstacles [list $x $resistor_level 12]
-}
 
-# capacitor CG5 over the middle DAC column, between its drain tracks
+# CG5 over the middle DAC column, between its drain tracks
 set cap_size 32
 set cap_x [expr {[dac_cx 1 2] - 17.0}]
-set cap_drops [list VSS [expr {$cap_x + 0.4}] VG5 [expr {$cap_x + $cap_size + 2.9}]]
-foreach {net x} $cap_drops {
-    lappend obstacles [list $x 0 3]
-}
-set vdd_drop [expr {$dac_x0 + 0.5}]
-lappend obstacles [list $vdd_drop 0 3]
 
 # ---------------------------------------------------------------------------
 
-# count the terminals of each net, so that a net with one terminal gets no riser
-foreach name [dict keys $spec] {
-    set d [dict get $spec $name]
-    foreach net [concat [dict get $d gates] [dict get $d contacts]] {
-        dict incr uses $net
-    }
-}
-foreach net [concat $dac_nets $port_order NR VR] {
-    dict incr uses $net 2
-}
-
-# collect the risers of each channel half: c<k>.lo for the gates of row k,
-# c<k+1>.hi for its sources, drains and taps
-proc add_riser {half net x kind {ref ""}} {
-    global risers
-    lappend risers($half) [list $net $x $kind $ref]
-}
-foreach name [dict keys $spec] {
-    set d [dict get $spec $name]
-    set k [dict get $d index]
-    set i 0
-    foreach net [dict get $d gates] {
-        if {[dict get $uses $net] > 1 || [lsearch $port_order $net] >= 0} {
-            add_riser c$k.lo $net [spec_gx $name $i] gate $name
-        }
-        incr i
-    }
-    set j 0
-    foreach net [dict get $d contacts] {
-        if {[dict get $uses $net] > 1} {
-            add_riser c[expr {$k + 1}].hi $net [spec_cx $name $j] contact $name
-        }
-        incr j
-    }
-}
-set k 0
-foreach row $row_list {
-    foreach segment $well($row) {
-        lassign $segment net x1 x2
-        add_riser c[expr {$k + 1}].hi $net [expr {$x1 + 0.5}] tap $row
-    }
-    incr k
-}
-foreach net $dac_nets {
-    foreach x $drops($net) {
-        add_riser c1.hi $net $x drop
-    }
-}
-add_riser c1.hi VDD $vdd_drop drop
-foreach {net x} $cap_drops {
-    add_riser c1.hi $net $x drop
-}
-set resistor_half c[expr {$row_count - 3}].hi
-foreach {net x} $resistor_drops {
-    add_riser $resistor_half $net $x drop
-}
-
-# order the halves top to bottom
-set halves {}
-for {set k 0} {$k <= $row_count} {incr k} {
-    lappend halves c$k.hi c$k.lo
-}
-set halves [lrange $halves 0 end-1]
-set level 1
-foreach half $halves {
-    set half_level($half) $level
-    incr level
-    if {![info exists risers($half)]} {set risers($half) {}}
-}
-set edge_level $level
-
-# ---------------------------------------------------------------------------
-
-# choose a metal3 trunk for every net found in more than one half, and for
-# every port, which runs on down to the lower edge
-set nets {}
-foreach half $halves {
-    foreach item $risers($half) {
-        lassign $item net x
-        if {![info exists net_halves($net)]} {
-            set net_halves($net) {}
-            set net_xs($net) {}
-            lappend nets $net
-        }
-        if {[lsearch $net_halves($net) $half] < 0} {lappend net_halves($net) $half}
-        lappend net_xs($net) $x
-    }
-}
-set block_right [expr {max($dac_right_dummy + 2.0, [resistor_x $resistor_count] + 1.0)}]
-set trunk_nets {}
-foreach net $nets {
-    set is_port [expr {[lsearch $port_order $net] >= 0}]
-    if {[llength $net_halves($net)] < 2 && !$is_port} continue
-    set low 100
-    set high 0
-    foreach half $net_halves($net) {
-        set low [expr {min($low, $half_level($half))}]
-        set high [expr {max($high, $half_level($half))}]
-    }
-    if {$is_port} {set high $edge_level}
-    lappend trunk_nets [list $net $low $high]
-}
-set trunk_nets [lsort -decreasing -command {apply {{a b} {
-    expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $trunk_nets]
-set clearance [expr {$trunk_width + $trunk_space}]
-foreach item $trunk_nets {
-    lassign $item net low high
-    set xs $net_xs($net)
-    set start [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set found ""
-    for {set step 0} {$step < 6000} {incr step} {
-        set offset [expr {($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.1}]
-        set x [expr {$start + $offset}]
-        if {$x < 1.0 || $x > $block_right - 1.0} continue
-        set free 1
-        foreach obstacle $obstacles {
-            lassign $obstacle ox olow ohigh
-            if {$ohigh < $low || $olow > $high} continue
-            if {abs($x - $ox) < $clearance} {
-                set free 0
-                break
-            }
-        }
-        if {$free} {
-            set found $x
-            break
-        }
-    }
-    if {$found eq ""} {
-        puts "error: no room for the $net trunk"
-        quit -noprompt
-    }
-    set trunk($net) [list $found $low $high]
-    lappend obstacles [list $found $low $high]
-}
-
-# ---------------------------------------------------------------------------
-
-# pack the buses of each half into tracks, trunk points included
-foreach half $halves {
-    set spans {}
-    foreach net [lsort -unique [lmap item $risers($half) {lindex $item 0}]] {
-        set xs [lmap item $risers($half) {
-            expr {[lindex $item 0] eq $net ? [lindex $item 1] : [continue]}}]
-        if {[info exists trunk($net)]} {lappend xs [lindex $trunk($net) 0]}
-        if {[llength $xs] < 2} {
-            puts "error: $net has one point in $half"
-            quit -noprompt
-        }
-        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.35}]]
-    }
-    set ends {}
-    foreach item [lsort -real -index 1 $spans] {
-        lassign $item net x1 x2
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $bus_width + 0.2 > $x1} {incr t}
-        if {$t == [llength $ends]} {lappend ends $x2} else {lset ends $t $x2}
-        set bus($half,$net) [list $t $x1 $x2]
-    }
-    set tracks($half) [llength $ends]
-}
-
-# ---------------------------------------------------------------------------
-
-# stack the halves and rows from the bottom up
+# stack the rows and their channels from the bottom up
 proc row_height {row} {
     global row_devices spec
     set top 0
@@ -616,26 +510,26 @@ proc row_height {row} {
     }
     return $top
 }
-proc set_tracks {half base direction} {
-    global tracks bus bus_y bus_pitch risers
-    foreach key [array names bus $half,*] {
-        lassign $bus($key) t
-        set n $tracks($half)
-        set index [expr {$direction > 0 ? $t : $n - 1 - $t}]
-        set bus_y($key) [expr {$base + 0.15 + $index * $bus_pitch}]
+proc stack_channel {channel base direction} {
+    global channels bus_y bus_pitch
+    set tracks [dict get $channels $channel]
+    set count [llength $tracks]
+    for {set t 0} {$t < $count} {incr t} {
+        set index [expr {$direction > 0 ? $t : $count - 1 - $t}]
+        foreach net [lindex $tracks $t] {
+            set bus_y($channel,$net) [expr {$base + 0.15 + $index * $bus_pitch}]
+        }
     }
-    return [expr {$base + $tracks($half) * $bus_pitch}]
+    return [expr {$base + $count * $bus_pitch}]
 }
 set y 0.8
-for {set k $row_count} {$k > 0} {incr k -1} {
-    set y [set_tracks c$k.hi $y -1]
-    set row [lindex $row_list [expr {$k - 1}]]
+foreach row [lreverse $row_list] {
+    set y [stack_channel $row.contacts $y -1]
     set row_y($row) [expr {$y + $tap_drop + 0.3}]
     set y [expr {$row_y($row) + [row_height $row] + 0.4}]
-    set y [set_tracks c[expr {$k - 1}].lo $y 1]
-    set y [expr {$y + 0.4}]
+    set y [expr {[stack_channel $row.gates $y 1] + 0.4}]
 }
-set y [set_tracks c0.hi $y -1]
+
 # The array is split at the centre by a tap row, and each half gets a dummy
 # row against it, because no pdiff may lie 15 um or more from an n-tap (LU.3).
 set dac_y [expr {$y + 2.2}]
@@ -651,7 +545,6 @@ proc dac_row_y {r} {
 }
 set dac_top [expr {[dac_row_y [expr {$dac_rows - 1}]] + 0.5}]
 set tap_y [expr {$dac_top + 0.85}]
-set block_top [expr {$tap_y + 0.8}]
 
 # ---------------------------------------------------------------------------
 
@@ -663,7 +556,6 @@ foreach name [dict keys $spec] {
 }
 
 # draw the taps and wells of each row
-set k 0
 foreach row $row_list {
     set y $row_y($row)
     set top [expr {$y + [row_height $row] + 0.1}]
@@ -678,57 +570,50 @@ foreach row $row_list {
             rect nwell [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] $top
         }
     }
-    incr k
 }
 
 # draw one well for the servo pair's four quarters
-set upper [lindex $row_list 2]
-set lower [lindex $row_list 3]
-lassign [lindex $well($upper) 1] net x1 x2
-lassign [lindex $well($lower) 1] net lx1 lx2
-rect nwell [expr {min($x1, $lx1) - 0.2}] [expr {$row_y($lower) - 1.0}] \
-    [expr {max($x2, $lx2) + 0.2}] [expr {$row_y($upper) + [row_height $upper] + 0.1}]
+lassign [lindex $well(mirror) 1] net x1 x2
+lassign [lindex $well(servo) 1] net lx1 lx2
+rect nwell [expr {min($x1, $lx1) - 0.2}] [expr {$row_y(servo) - 1.0}] \
+    [expr {max($x2, $lx2) + 0.2}] [expr {$row_y(mirror) + [row_height mirror] + 0.1}]
 
-# raise each riser to its bus
-proc riser_y {item} {
-    global spec row_y dev
-    lassign $item net x kind ref
-    switch $kind {
-        gate {return [dget $ref pad_y]}
-        contact {return [expr {[dget $ref y] + [dget $ref w] / 2.0}]}
-        tap {return [expr {$row_y($ref) - 0.595}]}
-    }
-    return ""
+# raise the gates, drop the contacts and taps, each to its bus
+proc riser {channel net x y} {
+    global bus_y points
+    set bus $bus_y($channel,$net)
+    vwire metal1 $x $y $bus
+    via1 $x $bus
+    lappend points($channel,$net) $x
 }
-foreach half $halves {
-    foreach item $risers($half) {
-        lassign $item net x kind ref
-        set y $bus_y($half,$net)
-        if {$kind eq "drop"} {
-            via2 $x $y
-            continue
+foreach name [dict keys $spec] {
+    set d [dict get $spec $name]
+    set row [dict get $d row]
+    set i 0
+    foreach net [dict get $d gates] {
+        riser $row.gates $net [gx $name $i] [dget $name pad_y]
+        incr i
+    }
+    set j 0
+    foreach net [dict get $d contacts] {
+        if {$net ne "-"} {
+            riser $row.contacts $net [cx $name $j] [expr {[dget $name y] + [dget $name w] / 2.0}]
         }
-        vwire metal1 $x [riser_y $item] $y
-        via1 $x $y
+        incr j
+    }
+}
+foreach row $row_list {
+    foreach segment $well($row) {
+        lassign $segment net x1 x2
+        riser $row.contacts $net [expr {$x1 + 0.5}] [expr {$row_y($row) - 0.595}]
     }
 }
 
-# draw the buses
-foreach key [array names bus] {
-    lassign $bus($key) t x1 x2
-    hwire metal2 $bus_y($key) $x1 $x2 $bus_width
-}
-
-# draw the trunks with a via on each of their buses, ports down to the edge
-foreach net [array names trunk] {
-    set x [lindex $trunk($net) 0]
-    set ys {}
-    foreach key [array names bus_y *,$net] {
-        lappend ys $bus_y($key)
-        via2 $x $bus_y($key)
-    }
-    if {[lsearch $port_order $net] >= 0} {lappend ys 0.0}
-    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $trunk_width
+# land a metal3 drop on its bus
+proc drop {channel net x} {
+    global bus_y points
+    via2 $x $bus_y($channel,$net)
+    lappend points($channel,$net) $x
 }
 
 # ---------------------------------------------------------------------------
@@ -776,9 +661,11 @@ foreach y [list $low_tap_y $mid_tap_y $tap_y] {
     hwire metal1 $y $tap_x1 $tap_x2 0.4
 }
 rect nwell [expr {$tap_x1 - 0.2}] [expr {$low_tap_y - 0.4}] [expr {$tap_x2 + 0.2}] [expr {$tap_y + 0.4}]
-vwire metal3 $vdd_drop $bus_y(c1.hi,VDD) $tap_y $trunk_width
+set vdd_drop [expr {$dac_x0 + 0.5}]
+vwire metal3 $vdd_drop $bus_y(switches.contacts,VDD) $tap_y $trunk_width
 via1 $vdd_drop $tap_y
 via2 $vdd_drop $tap_y
+drop switches.contacts VDD $vdd_drop
 
 # join the gates of each half along its bottom pads to PD
 set bar_y [expr {$dac_y - 0.32}]
@@ -792,33 +679,30 @@ foreach y [list $bar_y $upper_bar_y] {
     hwire metal1 $y [expr {[dac_cx 0 0] + 0.5}] [expr {[dac_cx 2 4] - 0.5}] 0.29
 }
 
-# join each unit drain to the track of its net
+# join each unit drain to the track of its net, and each track to its bus
 for {set d 0} {$d < $dac_columns} {incr d} {
     foreach side {0 1} {
         set contact [expr {$side ? [dac_cx $d 4] : [dac_cx $d 0]}]
-        foreach net $dac_nets {
-            set track_top($net) ""
-        }
-        set track_top(PD) $bar_y
+        set track_top [dict create PD $upper_bar_y]
         for {set r 1} {$r < 2 * $centre_row} {incr r} {
             set net $unit($r,[expr {2 * $d + $side}])
-            set x [slot_x $d $side [lsearch $dac_nets $net]]
+            set x [slot_x $d $side $net]
             set y [expr {[dac_row_y $r] + 0.25}]
             hwire metal1 $y $contact $x
             via1 $x $y
             via2 $x $y
-            set track_top($net) $y
+            dict set track_top $net $y
         }
-        set x [slot_x $d $side 0]
+        dict set track_top PD [expr {max([dict get $track_top PD], $upper_bar_y)}]
+        set x [slot_x $d $side PD]
         foreach y [list $bar_y $upper_bar_y] {
             via1 $x $y
             via2 $x $y
         }
-        set track_top(PD) [expr {max($track_top(PD), $upper_bar_y)}]
-        foreach net $dac_nets {
-            if {$track_top($net) eq ""} continue
-            set x [slot_x $d $side [lsearch $dac_nets $net]]
-            vwire metal3 $x $bus_y(c1.hi,$net) $track_top($net) $trunk_width
+        dict for {net top} $track_top {
+            set x [slot_x $d $side $net]
+            vwire metal3 $x $bus_y(switches.contacts,$net) $top $trunk_width
+            drop switches.contacts $net $x
         }
     }
 }
@@ -833,9 +717,10 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcg5 w $cap_size l $cap_size w
 select cell xcg5
 lassign [lmap v [select bbox] {expr {$v * 0.005}}] cap_x1 cap_y1 cap_x2 cap_y2
 select clear
-puts "cg5 at $cap_x1 $cap_y1 $cap_x2 $cap_y2"
-lassign $cap_drops - vss_x - vg5_x
-vwire metal3 $vss_x $bus_y(c1.hi,VSS) [expr {$cap_y1 + 1.0}] $trunk_width
+set vss_x [expr {$cap_x + 0.4}]
+set vg5_x [expr {$cap_x + $cap_size + 2.9}]
+vwire metal3 $vss_x $bus_y(switches.contacts,VSS) [expr {$cap_y1 + 1.0}] $trunk_width
+drop switches.contacts VSS $vss_x
 
 # Leave the top plate over its upper edge, because the generator's metal4
 # strip along the right edge is the bottom plate.
@@ -843,9 +728,10 @@ set plate_x [expr {$cap_x2 - 6.0}]
 set plate_y [expr {$cap_y2 + 1.0}]
 vwire metal4 $plate_x [expr {$cap_y2 - 3.0}] $plate_y 1.0
 hwire metal4 $plate_y $plate_x $vg5_x 1.0
-vwire metal3 $vg5_x $bus_y(c1.hi,VG5) $plate_y $trunk_width
+vwire metal3 $vg5_x $bus_y(switches.contacts,VG5) $plate_y $trunk_width
 square via3 $vg5_x $plate_y 0.16
 square metal3 $vg5_x $plate_y 0.2
+drop switches.contacts VG5 $vg5_x
 
 # ---------------------------------------------------------------------------
 
@@ -860,7 +746,10 @@ select area xpc
 lassign [lmap v [select bbox] {expr {$v * 0.005}}] head_x1 head_y1 head_x2 head_y2
 select clear
 load yarnel_bias -silent
-set resistor_top [expr {[tcl::mathfunc::min {*}[lmap {net x} $resistor_drops {set bus_y($resistor_half,$net)}]] - 1.0}]
+set resistor_drops [list VSS [resistor_x 0] VR [resistor_x 1] NR [resistor_x 2] \
+    VSS [resistor_x [expr {$resistor_count - 1}]]]
+set resistor_top [expr {[tcl::mathfunc::min {*}[lmap {net x} $resistor_drops {
+    set bus_y(logic.contacts,$net)}]] - 1.0}]
 set resistor_shift_x [expr {[resistor_x 0] - ($body_x1 + 0.5)}]
 set resistor_shift_y [expr {$resistor_top - $head_y2}]
 box values 0 0 0 0
@@ -868,7 +757,6 @@ getcell $resistor_cell child 0 0 parent [grid $resistor_shift_x] [grid $resistor
 identify resistors
 set head_top [expr {$resistor_shift_y + ($head_y2 + $body_y2) / 2.0}]
 set head_bottom [expr {$resistor_shift_y + ($head_y1 + $body_y1) / 2.0}]
-puts "resistors from y [expr {$resistor_shift_y + $head_y1}] to $resistor_top"
 
 # chain each resistor from the top of its first segment, joining ends alternately
 # below and above, with its own metal2 track at each end
@@ -906,16 +794,40 @@ foreach i $dummies {
 
 # drop the top ends to their buses
 foreach {net x} $resistor_drops {
-    vwire metal3 $x $bus_y($resistor_half,$net) $head_top $trunk_width
+    vwire metal3 $x $bus_y(logic.contacts,$net) $head_top $trunk_width
     via1 $x $head_top
     via2 $x $head_top
+    drop logic.contacts $net $x
+}
+
+# ---------------------------------------------------------------------------
+
+# run each trunk through the buses of its net
+foreach {net x} $trunks {
+    set ys [expr {[lsearch $port_order $net] >= 0 ? 0.0 : {}}]
+    foreach key [array names bus_y *,$net] {
+        lassign [split $key ,] channel
+        drop $channel $net $x
+        lappend ys $bus_y($key)
+    }
+    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $trunk_width
+}
+
+# draw the buses
+foreach key [array names bus_y] {
+    if {![info exists points($key)] || [llength $points($key)] < 2} {
+        puts "error: bus $key has fewer than two points"
+        quit -noprompt
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$points($key)] - 0.35}]
+    set x2 [expr {[tcl::mathfunc::max {*}$points($key)] + 0.35}]
+    hwire metal2 $bus_y($key) $x1 $x2 $bus_width
 }
 
 # ---------------------------------------------------------------------------
 
 # flatten the generated devices into the cell
 select top cell
-set top_box [select bbox]
 flatten -nolabels yarnel_bias_flat
 load yarnel_bias_flat -silent
 cellname delete yarnel_bias
@@ -929,7 +841,7 @@ puts [format "area: %.2f x %.2f um, %.0f um2" [expr {$cell_x2 - $cell_x1}] [expr
 # label each port at the lower edge, where its trunk ends
 set index 1
 foreach pin $port_order {
-    set x [lindex $trunk($pin) 0]
+    set x [dict get $trunks $pin]
     set half [expr {$trunk_width / 2.0}]
     port_label $pin metal3 [expr {$x - $half}] 0 [expr {$x + $half}] 0.8 $index
     incr index
@@ -939,4 +851,3 @@ foreach pin $port_order {
 gds write build/layout/yarnel_bias.gds
 save build/layout/yarnel_bias.mag
 quit -noprompt
-
