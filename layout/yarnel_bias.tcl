@@ -262,7 +262,7 @@ set trunks {
     TAIL 119.155 NR 120.52    VSS 128.455  PD 129.785   OB 136.05    VR 145.415
 }
 set bus_width 0.4
-set bus_pitch 0.6
+set bus_pitch 0.55
 set trunk_width 0.4
 set tap_drop 1.1
 
