@@ -66,10 +66,12 @@ set pattern {
 # device rows below the DAC, top to bottom
 # Each row lists its devices as name, model, W, L, fingers, gate nets and
 # contact nets, placed left to right, and "-" marks a contact left open.
+# An "at" line moves the next device to the given x.
 # Gates rise to the channel above the row, sources and drains drop to the
 # channel below it.
 set rows {
     switches p {
+        -      at 204.01 0 0 {} {}
         MSUF   plvt 1 0.5 1 {VSS} {VCM UF_D}
         SW5    plvt 1 0.5 2 {BN5 BP5} {VCM U5_D VSS}
         BUF5P  pfet 0.84 0.15 1 {F0_5} {BN5 VDD}
@@ -91,18 +93,7 @@ set rows {
         BUF0Q  pfet 0.84 0.15 1 {BN0} {VDD BP0}
     }
     logic n {
-        BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
-        BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
-        BUF4N  nfet 0.42 0.15 1 {F0_4} {BN4 VSS}
-        BUF4O  nfet 0.42 0.15 1 {BN4} {VSS BP4}
-        BUF3N  nfet 0.42 0.15 1 {F0_3} {BN3 VSS}
-        BUF3O  nfet 0.42 0.15 1 {BN3} {VSS BP3}
-        BUF2N  nfet 0.42 0.15 1 {F0_2} {BN2 VSS}
-        BUF2O  nfet 0.42 0.15 1 {BN2} {VSS BP2}
-        BUF1N  nfet 0.42 0.15 1 {F0_1} {BN1 VSS}
-        BUF1O  nfet 0.42 0.15 1 {BN1} {VSS BP1}
-        BUF0N  nfet 0.42 0.15 1 {F0_0} {BN0 VSS}
-        BUF0O  nfet 0.42 0.15 1 {BN0} {VSS BP0}
+        -      at 21.68 0 0 {} {}
         MBOOST nfet 1 0.5 1 {VCM} {VDD VG5}
         MSTART4 nfet 1 1 1 {SU} {PB NB}
         MNC    nfet 1 1 1 {SU} {PD VSS}
@@ -123,6 +114,24 @@ set rows {
         MA5    nfet 4 20 1 {OA} {VG5 VSS}
         MA6    nfet 4 20 1 {OB} {OC VSS}
         MA4    nfet 4 20 1 {OB} {OB VSS}
+        -      at 206.50 0 0 {} {}
+        BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
+        BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
+        -      at 212.56 0 0 {} {}
+        BUF4N  nfet 0.42 0.15 1 {F0_4} {BN4 VSS}
+        BUF4O  nfet 0.42 0.15 1 {BN4} {VSS BP4}
+        -      at 218.62 0 0 {} {}
+        BUF3N  nfet 0.42 0.15 1 {F0_3} {BN3 VSS}
+        BUF3O  nfet 0.42 0.15 1 {BN3} {VSS BP3}
+        -      at 224.68 0 0 {} {}
+        BUF2N  nfet 0.42 0.15 1 {F0_2} {BN2 VSS}
+        BUF2O  nfet 0.42 0.15 1 {BN2} {VSS BP2}
+        -      at 230.74 0 0 {} {}
+        BUF1N  nfet 0.42 0.15 1 {F0_1} {BN1 VSS}
+        BUF1O  nfet 0.42 0.15 1 {BN1} {VSS BP1}
+        -      at 236.80 0 0 {} {}
+        BUF0N  nfet 0.42 0.15 1 {F0_0} {BN0 VSS}
+        BUF0O  nfet 0.42 0.15 1 {BN0} {VSS BP0}
     }
     mirror p {
         DP1    plvt 3 10 1 {VDD} {VDD VDD}
@@ -164,52 +173,36 @@ set rows {
 # Nets that share a track keep apart along it.
 set channels {
     switches.gates {
-        {BN5 BN4 F0_2 F0_0}
-        {VSS}
-        {F0_5 BP4 BN2 BN0}
-        {BP5 BP3 BP0}
-        {F0_4 F0_3 F0_1}
-        {BN3 BN1}
-        {BP2}
-        {BP1}
+        {VSS F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
+        {BN5 BN4 BN3 BN2 BN1 BN0}
+        {BP5 BP4 BP3 BP2 BP1 BP0}
     }
     switches.contacts {
-        {VDD VG5}
-        {BN5 BP5 BN3 U1_D}
-        {VCM BN0}
+        {VDD}
+        {U1_D}
+        {VCM}
         {UF_D}
         {U5_D}
         {VSS}
         {PD}
         {U4_D}
         {U3_D}
-        {BN4 BP3 BN1 U0_D}
-        {BP4 U2_D}
-        {BN2 BP1 BP0}
-        {BP2}
+        {U0_D}
+        {U2_D}
+        {VG5 BN5 BN4 BN3 BN2 BN1 BN0}
+        {BP5 BP4 BP3 BP2 BP1 BP0}
     }
     logic.gates {
-        {BN5 F0_4 F0_1 VSS OB}
-        {F0_5 BN4 F0_0 VG5R OA}
-        {F0_3 BN1 VG5}
-        {BN3}
-        {F0_2 BN0}
-        {BN2}
-        {VBB}
-        {VCM}
+        {VBB VSS OB F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
+        {VCM VG5R OA BN5 BN4 BN3 BN2 BN1 BN0}
+        {VG5}
         {SU}
     }
     logic.contacts {
         {VSS}
-        {BN5 BP5 BP1 SQ OA NR}
-        {BN4 BN0 IQ OC OB}
-        {BP4 VBB SR VR}
-        {BN3}
-        {BP3}
-        {BN2}
-        {BP2}
-        {BN1}
-        {BP0}
+        {SQ OA NR BN5 BN4 BN3 BN2 BN1 BN0}
+        {IQ OC OB BP5 BP4 BP3 BP2 BP1 BP0}
+        {VBB SR VR}
         {VDD}
         {VG5}
         {PB}
@@ -254,12 +247,12 @@ set channels {
 
 # metal3 trunks, each through every bus of its net, ports on to the lower edge
 set trunks {
-    F0_5 4.46    F0_4 12.93   F0_3 14.3    F0_2 18.47   F0_1 23.14   F0_0 27.81
-    BN5 1.67     BN4 16.94    BN3 26.11    BN2 30.48    BN1 33.15    BN0 35.82
-    BP5 15.62    BP4 19.79    BP3 29.16    BP2 31.83    BP1 34.5     BP0 37.17
     VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   OC 63.515    VG5R 66.545
     PB 80.135    VG5 86.305   SR 87.825    SU 110.785   NB 112.11    OA 113.5
     TAIL 119.155 NR 120.52    VSS 128.455  PD 129.785   OB 136.05    VR 145.415
+    BN5 206.25   BP5 207.9    F0_5 209.5   BN4 212.31   BP4 213.96   F0_4 215.56
+    BN3 218.37   BP3 220.02   F0_3 221.62  BN2 224.43   BP2 226.08   F0_2 227.68
+    BN1 230.49   BP1 232.14   F0_1 233.74  BN0 236.55   BP0 238.2    F0_0 239.8
 }
 set bus_width 0.4
 set bus_pitch 0.55
@@ -405,6 +398,10 @@ set quad_x 0
 foreach {row type list} $rows {
     set x $row_start
     foreach {name model w l nf gates contacts} $list {
+        if {$model eq "at"} {
+            set x $w
+            continue
+        }
         if {$model eq "well"} {
             set quad_x [expr {max($quad_x, $x + $well_gap)}]
             break
@@ -412,11 +409,14 @@ foreach {row type list} $rows {
         set x [expr {$x + $nf * ($l + 0.29) + $device_gap}]
     }
 }
-set rows_right 0
 foreach {row type list} $rows {
     set x $row_start
     set well($row) [list [list [expr {$type eq "p" ? "VDD" : "VSS"}] [expr {$x - 1.6}]]]
     foreach {name model w l nf gates contacts} $list {
+        if {$model eq "at"} {
+            set x $w
+            continue
+        }
         if {$model eq "well"} {
             lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
             set x $quad_x
@@ -429,7 +429,7 @@ foreach {row type list} $rows {
         set x [expr {$x + $nf * ($l + 0.29) + $device_gap}]
     }
     lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
-    set rows_right [expr {max($rows_right, $x)}]
+    set row_end($row) $x
     lappend row_list $row
     set row_type($row) $type
 }
@@ -485,9 +485,9 @@ proc slot_x {d side net} {
     return [expr {[dac_cx $d 4] - 1.5 - $index * $track_pitch}]
 }
 
-# resistor row, right of the lower rows
+# resistor row, right of the mirror, servo and core rows
 set resistor_count [llength $resistor_pattern]
-set resistor_x0 [expr {$rows_right + 2.0}]
+set resistor_x0 [expr {max($row_end(mirror), $row_end(servo), $row_end(core)) + 2.0}]
 proc resistor_x {i} {
     global resistor_x0 resistor_pitch
     return [expr {$resistor_x0 + 0.5 + $i * $resistor_pitch}]
@@ -813,7 +813,7 @@ foreach {net x} $trunks {
     vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $trunk_width
 }
 
-# draw the buses
+# draw the buses, checking that the nets of a track keep apart
 foreach key [array names bus_y] {
     if {![info exists points($key)] || [llength $points($key)] < 2} {
         puts "error: bus $key has fewer than two points"
@@ -822,6 +822,19 @@ foreach key [array names bus_y] {
     set x1 [expr {[tcl::mathfunc::min {*}$points($key)] - 0.35}]
     set x2 [expr {[tcl::mathfunc::max {*}$points($key)] + 0.35}]
     hwire metal2 $bus_y($key) $x1 $x2 $bus_width
+    lassign [split $key ,] channel net
+    lappend spans($channel,$bus_y($key)) [list $x1 $x2 $net]
+}
+foreach track [array names spans] {
+    set end -1e9
+    foreach span [lsort -real -index 0 $spans($track)] {
+        lassign $span x1 x2 net
+        if {$x1 < $end + $bus_width + 0.2} {
+            puts "error: $net runs into $last on track $track"
+            quit -noprompt
+        }
+        lassign [list $x2 $net] end last
+    }
 }
 
 # ---------------------------------------------------------------------------
