@@ -95,8 +95,7 @@ set rows {
     logic n {
         -      at 21.68 0 0 {} {}
         MBOOST nfet 1 0.5 1 {VCM} {VDD VG5}
-        MSTART4 nfet 1 1 1 {SU} {PB NB}
-        MNC    nfet 1 1 1 {SU} {PD VSS}
+        -      at 28.65 0 0 {} {}
         MBB    nfet 2 2 1 {VBB} {VBB VSS}
         DR1    nfet 1 1 1 {VSS} {VSS VSS}
         R1A0   nfet 1 1 2 {VCM VCM} {SR VCM SR}
@@ -114,6 +113,8 @@ set rows {
         MA5    nfet 4 20 1 {OA} {VG5 VSS}
         MA6    nfet 4 20 1 {OB} {OC VSS}
         MA4    nfet 4 20 1 {OB} {OB VSS}
+        MSTART4 nfet 1 1 1 {SU} {PB NB}
+        MNC    nfet 1 1 1 {SU} {PD VSS}
         -      at 206.50 0 0 {} {}
         BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
         BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
@@ -195,20 +196,16 @@ set channels {
     logic.gates {
         {VBB VSS OB F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
         {VCM VG5R OA BN5 BN4 BN3 BN2 BN1 BN0}
-        {VG5}
-        {SU}
+        {VG5 SU}
     }
     logic.contacts {
         {VSS}
         {SQ OA NR BN5 BN4 BN3 BN2 BN1 BN0}
         {IQ OC OB BP5 BP4 BP3 BP2 BP1 BP0}
         {VBB SR VR}
-        {VDD}
-        {VG5}
-        {PB}
-        {VCM}
-        {NB}
-        {PD}
+        {VDD PB}
+        {VG5 NB}
+        {VCM PD}
     }
     mirror.gates {
         {VDD VR}
