@@ -254,7 +254,7 @@ set trunks {
 set bus_width 0.4
 set bus_pitch 0.55
 set trunk_width 0.4
-set tap_drop 1.1
+set tap_drop 0.5
 
 # R_B and R_x segments, left to right, with a dummy at each end
 # Both counts are odd, so the B segments are spread evenly rather than
@@ -523,8 +523,8 @@ set y 0.8
 foreach row [lreverse $row_list] {
     set y [stack_channel $row.contacts $y -1]
     set row_y($row) [expr {$y + $tap_drop + 0.3}]
-    set y [expr {$row_y($row) + [row_height $row] + 0.4}]
-    set y [expr {[stack_channel $row.gates $y 1] + 0.4}]
+    set y [expr {$row_y($row) + [row_height $row] + 0.1}]
+    set y [expr {[stack_channel $row.gates $y 1] + 0.1}]
 }
 
 # The array is split at the centre by a tap row, and each half gets a dummy
