@@ -529,7 +529,7 @@ foreach row [lreverse $row_list] {
 
 # The array is split at the centre by a tap row, and each half gets a dummy
 # row against it, because no pdiff may lie 15 um or more from an n-tap (LU.3).
-set dac_y [expr {$y + 2.2}]
+set dac_y [expr {$y + 1.6}]
 set low_tap_y [expr {$dac_y - 1.1}]
 set mid_tap_y [expr {$dac_y + $centre_row * $row_pitch + 0.5 + 0.85}]
 set upper_y [expr {$mid_tap_y + 1.3}]
