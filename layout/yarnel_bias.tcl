@@ -519,7 +519,7 @@ proc stack_channel {channel base direction} {
     }
     return [expr {$base + $count * $bus_pitch}]
 }
-set y 0.8
+set y 0.3
 foreach row [lreverse $row_list] {
     set y [stack_channel $row.contacts $y -1]
     set row_y($row) [expr {$y + $tap_drop + 0.3}]
