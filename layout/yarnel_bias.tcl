@@ -66,32 +66,11 @@ set pattern {
 # device rows below the DAC, top to bottom
 # Each row lists its devices as name, model, W, L, fingers, gate nets and
 # contact nets, placed left to right, and "-" marks a contact left open.
-# An "at" line moves the next device to the given x.
+# An "at" line moves the next device to the given x, and a "tap" line starts
+# a new tap and well segment for the net it names.
 # Gates rise to the channel above the row, sources and drains drop to the
 # channel below it.
 set rows {
-    switches p {
-        -      at 204.01 0 0 {} {}
-        MSUF   plvt 1 0.5 1 {VSS} {VCM UF_D}
-        SW5    plvt 1 0.5 2 {BN5 BP5} {VCM U5_D VSS}
-        BUF5P  pfet 0.84 0.15 1 {F0_5} {BN5 VDD}
-        BUF5Q  pfet 0.84 0.15 1 {BN5} {VDD BP5}
-        SW4    plvt 1 0.5 2 {BN4 BP4} {VCM U4_D VSS}
-        BUF4P  pfet 0.84 0.15 1 {F0_4} {BN4 VDD}
-        BUF4Q  pfet 0.84 0.15 1 {BN4} {VDD BP4}
-        SW3    plvt 1 0.5 2 {BN3 BP3} {VCM U3_D VSS}
-        BUF3P  pfet 0.84 0.15 1 {F0_3} {BN3 VDD}
-        BUF3Q  pfet 0.84 0.15 1 {BN3} {VDD BP3}
-        SW2    plvt 1 0.5 2 {BN2 BP2} {VCM U2_D VSS}
-        BUF2P  pfet 0.84 0.15 1 {F0_2} {BN2 VDD}
-        BUF2Q  pfet 0.84 0.15 1 {BN2} {VDD BP2}
-        SW1    plvt 1 0.5 2 {BN1 BP1} {VCM U1_D VSS}
-        BUF1P  pfet 0.84 0.15 1 {F0_1} {BN1 VDD}
-        BUF1Q  pfet 0.84 0.15 1 {BN1} {VDD BP1}
-        SW0    plvt 1 0.5 2 {BN0 BP0} {VCM U0_D VSS}
-        BUF0P  pfet 0.84 0.15 1 {F0_0} {BN0 VDD}
-        BUF0Q  pfet 0.84 0.15 1 {BN0} {VDD BP0}
-    }
     logic n {
         -      at 21.68 0 0 {} {}
         MBOOST nfet 1 0.5 1 {VCM} {VDD VG5}
@@ -115,24 +94,44 @@ set rows {
         MA4    nfet 4 20 1 {OB} {OB VSS}
         MSTART4 nfet 1 1 1 {SU} {PB NB}
         MNC    nfet 1 1 1 {SU} {PD VSS}
-        -      at 206.50 0 0 {} {}
+        -      tap VDD 0 0 {} {}
+        MSUF   plvt 1 0.5 1 {VSS} {VCM UF_D}
+        SW5    plvt 1 0.5 2 {BN5 BP5} {VCM U5_D VSS}
+        BUF5P  pfet 0.84 0.15 1 {F0_5} {BN5 VDD}
+        BUF5Q  pfet 0.84 0.15 1 {BN5} {VDD BP5}
+        -      tap VSS 0 0 {} {}
         BUF5N  nfet 0.42 0.15 1 {F0_5} {BN5 VSS}
         BUF5O  nfet 0.42 0.15 1 {BN5} {VSS BP5}
-        -      at 212.56 0 0 {} {}
         BUF4N  nfet 0.42 0.15 1 {F0_4} {BN4 VSS}
         BUF4O  nfet 0.42 0.15 1 {BN4} {VSS BP4}
-        -      at 218.62 0 0 {} {}
+        -      tap VDD 0 0 {} {}
+        SW4    plvt 1 0.5 2 {BN4 BP4} {VCM U4_D VSS}
+        BUF4P  pfet 0.84 0.15 1 {F0_4} {BN4 VDD}
+        BUF4Q  pfet 0.84 0.15 1 {BN4} {VDD BP4}
+        SW3    plvt 1 0.5 2 {BN3 BP3} {VCM U3_D VSS}
+        BUF3P  pfet 0.84 0.15 1 {F0_3} {BN3 VDD}
+        BUF3Q  pfet 0.84 0.15 1 {BN3} {VDD BP3}
+        -      tap VSS 0 0 {} {}
         BUF3N  nfet 0.42 0.15 1 {F0_3} {BN3 VSS}
         BUF3O  nfet 0.42 0.15 1 {BN3} {VSS BP3}
-        -      at 224.68 0 0 {} {}
         BUF2N  nfet 0.42 0.15 1 {F0_2} {BN2 VSS}
         BUF2O  nfet 0.42 0.15 1 {BN2} {VSS BP2}
-        -      at 230.74 0 0 {} {}
+        -      tap VDD 0 0 {} {}
+        SW2    plvt 1 0.5 2 {BN2 BP2} {VCM U2_D VSS}
+        BUF2P  pfet 0.84 0.15 1 {F0_2} {BN2 VDD}
+        BUF2Q  pfet 0.84 0.15 1 {BN2} {VDD BP2}
+        SW1    plvt 1 0.5 2 {BN1 BP1} {VCM U1_D VSS}
+        BUF1P  pfet 0.84 0.15 1 {F0_1} {BN1 VDD}
+        BUF1Q  pfet 0.84 0.15 1 {BN1} {VDD BP1}
+        -      tap VSS 0 0 {} {}
         BUF1N  nfet 0.42 0.15 1 {F0_1} {BN1 VSS}
         BUF1O  nfet 0.42 0.15 1 {BN1} {VSS BP1}
-        -      at 236.80 0 0 {} {}
         BUF0N  nfet 0.42 0.15 1 {F0_0} {BN0 VSS}
         BUF0O  nfet 0.42 0.15 1 {BN0} {VSS BP0}
+        -      tap VDD 0 0 {} {}
+        SW0    plvt 1 0.5 2 {BN0 BP0} {VCM U0_D VSS}
+        BUF0P  pfet 0.84 0.15 1 {F0_0} {BN0 VDD}
+        BUF0Q  pfet 0.84 0.15 1 {BN0} {VDD BP0}
     }
     mirror p {
         DP1    plvt 3 10 1 {VDD} {VDD VDD}
@@ -173,39 +172,29 @@ set rows {
 # metal2 tracks of each channel, from its row outward
 # Nets that share a track keep apart along it.
 set channels {
-    switches.gates {
-        {VSS F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
-        {BN5 BN4 BN3 BN2 BN1 BN0}
-        {BP5 BP4 BP3 BP2 BP1 BP0}
+    logic.gates {
+        {VBB VSS F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
+        {VCM VG5R OA OB BN5 BN4 BN3 BN2 BN1 BN0}
+        {VG5 SU BP5 BP4 BP3 BP2 BP1 BP0}
     }
-    switches.contacts {
+    logic.contacts {
         {VDD}
         {U1_D}
         {VCM}
         {UF_D}
         {U5_D}
-        {VSS}
         {PD}
         {U4_D}
         {U3_D}
         {U0_D}
         {U2_D}
         {VG5 BN5 BN4 BN3 BN2 BN1 BN0}
-        {BP5 BP4 BP3 BP2 BP1 BP0}
-    }
-    logic.gates {
-        {VBB VSS OB F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
-        {VCM VG5R OA BN5 BN4 BN3 BN2 BN1 BN0}
-        {VG5 SU}
-    }
-    logic.contacts {
-        {VSS}
-        {SQ OA NR BN5 BN4 BN3 BN2 BN1 BN0}
         {IQ OC OB BP5 BP4 BP3 BP2 BP1 BP0}
+        {SQ OA NR}
         {VBB SR VR}
-        {VDD PB}
-        {VG5 NB}
-        {VCM PD}
+        {VSS}
+        {PB}
+        {NB}
     }
     mirror.gates {
         {VDD VR}
@@ -247,9 +236,9 @@ set trunks {
     VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   OC 63.515    VG5R 66.545
     PB 80.135    VG5 86.305   SR 87.825    SU 110.785   NB 112.11    OA 113.5
     TAIL 119.155 NR 120.52    VSS 128.455  PD 129.785   OB 136.05    VR 145.415
-    BN5 206.25   BP5 207.9    F0_5 209.5   BN4 212.31   BP4 213.96   F0_4 215.56
-    BN3 218.37   BP3 220.02   F0_3 221.62  BN2 224.43   BP2 226.08   F0_2 227.68
-    BN1 230.49   BP1 232.14   F0_1 233.74  BN0 236.55   BP0 238.2    F0_0 239.8
+    BP5 182.6    F0_5 184.0   BN5 185.5    F0_4 193.0   BN4 195.0    BP4 197.0
+    F0_3 206.5   BN3 208.5    BP3 210.5    F0_2 218.0   BN2 220.0    BP2 222.0
+    F0_1 231.0   BN1 233.0    BP1 235.0    F0_0 240.0   BN0 241.6    BP0 243.2
 }
 set bus_width 0.4
 set bus_pitch 0.55
@@ -399,6 +388,10 @@ foreach {row type list} $rows {
             set x $w
             continue
         }
+        if {$model eq "tap"} {
+            set x [expr {$x + $well_gap}]
+            continue
+        }
         if {$model eq "well"} {
             set quad_x [expr {max($quad_x, $x + $well_gap)}]
             break
@@ -412,6 +405,12 @@ foreach {row type list} $rows {
     foreach {name model w l nf gates contacts} $list {
         if {$model eq "at"} {
             set x $w
+            continue
+        }
+        if {$model eq "tap"} {
+            lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
+            set x [expr {$x + $well_gap}]
+            lappend well($row) [list $w [expr {$x - 1.6}]]
             continue
         }
         if {$model eq "well"} {
@@ -428,7 +427,6 @@ foreach {row type list} $rows {
     lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
     set row_end($row) $x
     lappend row_list $row
-    set row_type($row) $type
 }
 
 # DAC geometry along x
@@ -558,12 +556,12 @@ foreach row $row_list {
     set top [expr {$y + [row_height $row] + 0.1}]
     foreach segment $well($row) {
         lassign $segment net x1 x2
-        set diff [expr {$row_type($row) eq "p" ? "nsubdiff" : "psubdiff"}]
+        set diff [expr {$net eq "VSS" ? "psubdiff" : "nsubdiff"}]
         rect $diff $x1 [expr {$y - 0.8}] $x2 [expr {$y - 0.39}]
         rect ${diff}cont [expr {$x1 + 0.12}] [expr {$y - 0.68}] [expr {$x2 - 0.12}] [expr {$y - 0.51}]
-        rect locali [expr {$x1 + 0.05}] [expr {$y - 0.68}] [expr {$x2 - 0.05}] [expr {$y - 0.51}]
+        rect locali $x1 [expr {$y - 0.68}] $x2 [expr {$y - 0.51}]
         mcon [expr {$x1 + 0.5}] [expr {$y - 0.595}]
-        if {$row_type($row) eq "p" && $net eq "VDD"} {
+        if {$net eq "VDD"} {
             rect nwell [expr {$x1 - 0.2}] [expr {$y - 1.0}] [expr {$x2 + 0.2}] $top
         }
     }
@@ -659,10 +657,10 @@ foreach y [list $low_tap_y $mid_tap_y $tap_y] {
 }
 rect nwell [expr {$tap_x1 - 0.2}] [expr {$low_tap_y - 0.4}] [expr {$tap_x2 + 0.2}] [expr {$tap_y + 0.4}]
 set vdd_drop [expr {$dac_x0 + 0.5}]
-vwire metal3 $vdd_drop $bus_y(switches.contacts,VDD) $tap_y $trunk_width
+vwire metal3 $vdd_drop $bus_y(logic.contacts,VDD) $tap_y $trunk_width
 via1 $vdd_drop $tap_y
 via2 $vdd_drop $tap_y
-drop switches.contacts VDD $vdd_drop
+drop logic.contacts VDD $vdd_drop
 
 # join the gates of each half along its bottom pads to PD
 set bar_y [expr {$dac_y - 0.32}]
@@ -698,8 +696,8 @@ for {set d 0} {$d < $dac_columns} {incr d} {
         }
         dict for {net top} $track_top {
             set x [slot_x $d $side $net]
-            vwire metal3 $x $bus_y(switches.contacts,$net) $top $trunk_width
-            drop switches.contacts $net $x
+            vwire metal3 $x $bus_y(logic.contacts,$net) $top $trunk_width
+            drop logic.contacts $net $x
         }
     }
 }
@@ -716,8 +714,8 @@ lassign [lmap v [select bbox] {expr {$v * 0.005}}] cap_x1 cap_y1 cap_x2 cap_y2
 select clear
 set vss_x [expr {$cap_x + 0.4}]
 set vg5_x [expr {$cap_x + $cap_size + 2.9}]
-vwire metal3 $vss_x $bus_y(switches.contacts,VSS) [expr {$cap_y1 + 1.0}] $trunk_width
-drop switches.contacts VSS $vss_x
+vwire metal3 $vss_x $bus_y(logic.contacts,VSS) [expr {$cap_y1 + 1.0}] $trunk_width
+drop logic.contacts VSS $vss_x
 
 # Leave the top plate over its upper edge, because the generator's metal4
 # strip along the right edge is the bottom plate.
@@ -725,10 +723,10 @@ set plate_x [expr {$cap_x2 - 6.0}]
 set plate_y [expr {$cap_y2 + 1.0}]
 vwire metal4 $plate_x [expr {$cap_y2 - 3.0}] $plate_y 1.0
 hwire metal4 $plate_y $plate_x $vg5_x 1.0
-vwire metal3 $vg5_x $bus_y(switches.contacts,VG5) $plate_y $trunk_width
+vwire metal3 $vg5_x $bus_y(logic.contacts,VG5) $plate_y $trunk_width
 square via3 $vg5_x $plate_y 0.16
 square metal3 $vg5_x $plate_y 0.2
-drop switches.contacts VG5 $vg5_x
+drop logic.contacts VG5 $vg5_x
 
 # ---------------------------------------------------------------------------
 
