@@ -17,8 +17,9 @@ set column_gap 1.6
 set track_pitch 1.2
 
 # unit drains by row from the bottom (rows 1 to 39), units left to right
-# D marks a diode unit, F a fixed unit and a digit a unit of that bit. Row r is the mirror image of row 40 - r, so every bit has its centroid on
-# the array centre, and the LSB and one diode unit sit beside the centre.
+# D marks a diode unit, F a fixed unit and a digit a unit of that bit. Row r
+# is the mirror image of row 40 - r, so every bit has its centroid on the
+# array centre, and the LSB and one diode unit sit beside the centre.
 set dac_nets {D PD F UF_D 5 U5_D 4 U4_D 3 U3_D 2 U2_D 1 U1_D 0 U0_D}
 set dac_units {D 77 F 94 5 32 4 16 3 8 2 4 1 2 0 1}
 set pattern {
@@ -67,9 +68,10 @@ set pattern {
 # Each row lists its devices as name, model, W, L, fingers, gate nets and
 # contact nets, placed left to right, and "-" marks a contact left open.
 # An "at" line moves the next device to the given x, and a "tap" line starts
-# a new tap and well segment for the net it names.
-# Gates rise to the channel above the row, sources and drains drop to the
-# channel below it.
+# a new tap and well segment for the net it names. Gates rise to the channel
+# above the row, sources and drains drop to the channel below it. The bit
+# switches and buffers alternate between n and p segments at the right end
+# of the logic row, so the nets of each bit stay short.
 set rows {
     logic n {
         -      at 21.68 0 0 {} {}
@@ -170,7 +172,9 @@ set rows {
 }
 
 # metal2 tracks of each channel, from its row outward
-# Nets that share a track keep apart along it.
+# The resistors hang 1 um below the VSS, VR and NR buses of logic.contacts,
+# so every track of that channel that runs right of x = 200 must lie above
+# those three.
 set channels {
     logic.gates {
         {VBB VSS F0_5 F0_4 F0_3 F0_2 F0_1 F0_0}
@@ -232,6 +236,8 @@ set channels {
 }
 
 # metal3 trunks, each through every bus of its net, ports on to the lower edge
+# The bit trunks keep clear of the DAC drain tracks at x = 172 to 180 and 245
+# to 251 and of the resistor drops at x = 201 to 205.
 set trunks {
     VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   OC 63.515    VG5R 66.545
     PB 80.135    VG5 86.305   SR 87.825    SU 110.785   NB 112.11    OA 113.5
@@ -442,8 +448,8 @@ proc dac_cx {d j} {
 }
 
 # check the unit count and the centroid of each bit
-# A drain net has one metal3 track on each side of a column device, at a
-# fixed slot beside its outer contact.
+# The LSB has a single unit, beside the centre, so the check allows half a
+# unit across the rows.
 set centre_row 20
 foreach net [dict values $dac_nets] {
     dict set count $net 0
@@ -471,6 +477,8 @@ foreach {key units} $dac_units {
         quit -noprompt
     }
 }
+# A drain net has one metal3 track on each side of a column device, at a
+# fixed slot beside its outer contact.
 proc slot_x {d side net} {
     global track_pitch dac_nets
     set index [expr {[lsearch [dict values $dac_nets] $net]}]
