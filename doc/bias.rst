@@ -317,6 +317,54 @@ gate capacitance on PB and lengthens the start-up to 22 us at typical. Doubling
 the servo pair and the output mirror takes 0.1% off and costs 6 degrees of
 margin at slow even with 3 pF at VG5. None of these is used.
 
+Layout
+~~~~~~
+
+``layout/yarnel_bias.tcl`` draws the block in Magic with the kit's device
+generators and explicit wires. Every placement and every wire comes from a
+table at the top of the script: the unit pattern of the DAC, the device rows,
+the metal2 tracks of each channel and the x of each metal3 trunk. You build the
+cell and its picture from the project root::
+
+    make build/layout/yarnel_bias.gds
+    $PYTHON_EXE layout/png.py build/layout/yarnel_bias.gds doc/layout_bias.png
+
+.. image:: layout_bias.png
+
+The f0 DAC array fills the top of the block. It holds three column devices of
+four W 0.5 L 20 gates, two unit stacks to a row, in 39 rows of units with a
+dummy row at each end of its two halves and an n-tap row below, between and
+above them. Row r of the pattern is the mirror image of row 40 - r, so every
+bit and the diode units have their centroid on the centre of the array, and
+the script checks the unit count and centroid of each bit before it draws.
+CG5 (32 um square) lies over the middle column. Below the array, four device
+rows each have a channel of metal2 buses above them for their gates and one
+below for their sources, drains and taps:
+
+======  ================================================================
+Row     Devices, left to right
+======  ================================================================
+logic   the boost device and the VBB diode, the replicas of M1 and M5 with
+        their dummies, the servo sinks MA3 to MA6, two start-up devices,
+        then the bit switches and buffers in alternating p and n segments
+mirror  the core PMOS mirror with its dummies, and one half of the servo
+        pair's cross-quad
+servo   the servo output mirror, the start-up pull-up and the other half of
+        the cross-quad, in one well with the first half
+core    the NMOS core mirror and the DAC reference, interdigitated between
+        two dummies, and the start-up sink
+======  ================================================================
+
+R_B and R_x are one row of 38 equal res_high_po segments right of the mirror
+and servo rows, interleaved with a dummy at each end. The ports are metal3
+trunk ends on the lower edge.
+
+``signoff run signoff/bias.toml`` finds the extracted cell clean in Magic's
+and KLayout's DRC and matched in LVS. The cell is 256.36 um wide and 109.18 um
+tall, 28 006 um\ :sup:`2` as signoff measures it, against a budget of
+23 000 um\ :sup:`2`. The DAC array with its taps takes the top 53 um, and the
+four rows with their channels the lower 56 um.
+
 yarnel_qdac
 -----------
 

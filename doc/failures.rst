@@ -271,5 +271,36 @@ Taps of the f0 DAC array
 Bus spacing in the bias block's channels
    Two buses of different nets on one channel track came 0.1 um apart once the
    buses were widened to 0.4 um to cover their via pads, which had left notches.
-   The track packing now keeps the bus width plus 0.2 um between the ends of two
-   buses.
+   Two buses on one track now keep the bus width plus 0.2 um between their
+   ends, which the layout script checks before it draws.
+
+Bus pitch in the bias block's channels
+   With the channel tracks at 0.5 um pitch and the buses 0.3 um wide, Magic and
+   KLayout found a metal2 gap of 0.065 um between a via1 pad and a via2 pad of
+   one net on one track, because both pads are wider than the bus. The buses
+   stay 0.4 um wide, which covers the pads, and the pitch is 0.55 um.
+
+Tap strips of the mixed logic row
+   Once the logic row was split into alternating n and p tap segments, Magic
+   (24 points) and KLayout (6) found local interconnect enclosing a tap contact
+   by less than 0.08 um at the ends of the short segments, because the li strip
+   stopped 0.05 um inside the diffusion. The li now covers the whole tap strip.
+
+Shared tracks in the bias block's tables
+   When MSUF moved to the right end of the logic row, its VSS gate bus reached
+   the OB bus on the same track of the gate channel. The layout script's own
+   check stopped the run before anything was written, and OB moved to the
+   track of VCM.
+
+Area of the bias block
+   The first drawn bias block was 256.36 x 136.55 um (35 026 um2) against its
+   budget of 23 000 um2. Its channels held 67 tracks, many of them for the six
+   bit buffers, which sat in the logic and switch rows far from their DAC drain
+   buses, and the switches had a row and two channels of their own. The bits now
+   sit in alternating p and n segments at the right end of the logic row,
+   which took over the switch row, two start-up devices moved beside the trunks
+   of their nets, the bus pitch is 0.55 um and the row margins are tighter. The
+   block is now 256.36 x 109.18 um (28 006 um2 from the block's sign-off run),
+   still over the budget. The DAC array with its taps is 256 x 53 um on its own.
+   Folded into four units a row, it would be about 174 um wide and 81 um tall,
+   but the core mirror row (199 um) can't sit beside it, so the block grows.
