@@ -144,16 +144,16 @@ set rows {
         MPT    plvt 4 10 1 {PB} {VDD TAIL}
         DP2    plvt 4 10 1 {VDD} {VDD VDD}
         QUAD   well TAIL 0 0 {} {}
-        MA1A   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
-        MA2A   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
+        MA1A   pfet 3.75 3 8 {SR SR SR SR SR SR SR SR} {OA TAIL OA TAIL OA TAIL OA TAIL OA}
+        MA2A   pfet 3.75 3 8 {VR VR VR VR VR VR VR VR} {OB TAIL OB TAIL OB TAIL OB TAIL OB}
     }
     servo p {
         MA7    pfet 4 10 1 {OC} {OC VDD}
         MA8    pfet 4 10 1 {OC} {VDD VG5}
         MSTART pfet 0.5 20 2 {VSS VSS} {VDD - SU}
         QUAD   well TAIL 0 0 {} {}
-        MA2B   pfet 7.5 3 4 {VR VR VR VR} {OB TAIL OB TAIL OB}
-        MA1B   pfet 7.5 3 4 {SR SR SR SR} {OA TAIL OA TAIL OA}
+        MA2B   pfet 3.75 3 8 {VR VR VR VR VR VR VR VR} {OB TAIL OB TAIL OB TAIL OB TAIL OB}
+        MA1B   pfet 3.75 3 8 {SR SR SR SR SR SR SR SR} {OA TAIL OA TAIL OA TAIL OA TAIL OA}
     }
     core n {
         DN1    nfet 8 16 1 {VSS} {VSS VSS}
