@@ -16,6 +16,11 @@ set row_pitch 1.14
 set column_gap 1.6
 set track_pitch 1.2
 
+# drain buses in the gap above row k of the array, and the x of the drop
+# from each bus to its switch, clear of the drain tracks and bit trunks
+set dac_buses {UF_D 0 U5_D 1 U4_D 2 U3_D 3 U2_D 4 U1_D 5 U0_D 6}
+set dac_drops {UF_D 173.465 U5_D 181.0 U4_D 199.0 U3_D 204.5 U2_D 224.0 U1_D 228.8 U0_D 244.4}
+
 # unit drains by row from the bottom (rows 1 to 39), units left to right
 # D marks a diode unit, F a fixed unit and a digit a unit of that bit. Row r
 # is the mirror image of row 40 - r, so every bit has its centroid on the
@@ -183,15 +188,8 @@ set channels {
     }
     logic.contacts {
         {VDD}
-        {U1_D}
         {VCM}
-        {UF_D}
-        {U5_D}
-        {PD}
-        {U4_D}
-        {U3_D}
-        {U0_D}
-        {U2_D}
+        {PD UF_D U5_D U4_D U3_D U2_D U1_D U0_D}
         {VG5 BN5 BN4 BN3 BN2 BN1 BN0}
         {IQ OC OB BP5 BP4 BP3 BP2 BP1 BP0}
         {SQ OA NR}
@@ -683,9 +681,16 @@ foreach y [list $bar_y $upper_bar_y] {
 }
 
 # join each unit drain to the track of its net, and each track to its bus
+# PD reaches its tracks through the gate bars, the other nets through their
+# buses between the lower rows of the array.
+proc dac_bus_y {net} {
+    global dac_buses
+    return [expr {[dac_row_y [dict get $dac_buses $net]] + 0.82}]
+}
 for {set d 0} {$d < $dac_columns} {incr d} {
     foreach side {0 1} {
         set contact [expr {$side ? [dac_cx $d 4] : [dac_cx $d 0]}]
+        set track_low [dict create PD $bar_y]
         set track_top [dict create PD $upper_bar_y]
         for {set r 1} {$r < 2 * $centre_row} {incr r} {
             set net $unit($r,[expr {2 * $d + $side}])
@@ -694,6 +699,9 @@ for {set d 0} {$d < $dac_columns} {incr d} {
             hwire metal1 $y $contact $x
             via1 $x $y
             via2 $x $y
+            if {![dict exists $track_low $net]} {
+                dict set track_low $net [expr {min($y, [dac_bus_y $net])}]
+            }
             dict set track_top $net $y
         }
         dict set track_top PD [expr {max([dict get $track_top PD], $upper_bar_y)}]
@@ -704,11 +712,31 @@ for {set d 0} {$d < $dac_columns} {incr d} {
         }
         dict for {net top} $track_top {
             set x [slot_x $d $side $net]
-            vwire metal3 $x $bus_y(logic.contacts,$net) $top $trunk_width
-            drop logic.contacts $net $x
+            vwire metal3 $x [dict get $track_low $net] $top $trunk_width
+            if {$net ne "PD"} {
+                via2 $x [dac_bus_y $net]
+                lappend dac_points($net) $x
+            }
         }
     }
 }
+
+# draw the buses in the array and drop each beside its switch
+foreach {net x} $dac_drops {
+    set y [dac_bus_y $net]
+    lappend dac_points($net) $x
+    hwire metal2 $y [expr {[tcl::mathfunc::min {*}$dac_points($net)] - 0.35}] \
+        [expr {[tcl::mathfunc::max {*}$dac_points($net)] + 0.35}] $bus_width
+    via2 $x $y
+    vwire metal3 $x $bus_y(logic.contacts,$net) $y $trunk_width
+    drop logic.contacts $net $x
+}
+
+# tie the PD trunk to the lower gate bar
+set x [dict get $trunks PD]
+vwire metal3 $x $bus_y(logic.contacts,PD) $bar_y $trunk_width
+via1 $x $bar_y
+via2 $x $bar_y
 
 # ---------------------------------------------------------------------------
 
