@@ -245,7 +245,7 @@ set trunks {
     F0_1 231.0   BN1 233.0    BP1 235.0    F0_0 240.0   BN0 241.6    BP0 243.2
 }
 set bus_width 0.4
-set bus_pitch 0.55
+set bus_pitch 0.54
 set trunk_width 0.4
 set tap_drop 0.5
 
@@ -488,7 +488,7 @@ proc slot_x {d side net} {
 
 # resistor row, right of the mirror, servo and core rows
 set resistor_count [llength $resistor_pattern]
-set resistor_x0 [expr {max($row_end(mirror), $row_end(servo), $row_end(core)) + 2.0}]
+set resistor_x0 [expr {max($row_end(mirror), $row_end(servo), $row_end(core)) + 1.15}]
 proc resistor_x {i} {
     global resistor_x0 resistor_pitch
     return [expr {$resistor_x0 + 0.5 + $i * $resistor_pitch}]
@@ -835,7 +835,7 @@ foreach {net x} $resistor_drops {
 
 # run each trunk through the buses of its net
 foreach {net x} $trunks {
-    set ys [expr {[lsearch $port_order $net] >= 0 ? 0.0 : {}}]
+    set ys [expr {[lsearch $port_order $net] >= 0 ? $trunk_width / 2.0 : {}}]
     foreach key [array names bus_y *,$net] {
         lassign [split $key ,] channel
         drop $channel $net $x
