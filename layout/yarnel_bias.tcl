@@ -189,30 +189,27 @@ set channels {
     logic.contacts {
         {VDD}
         {VCM}
-        {PD UF_D U5_D U4_D U3_D U2_D U1_D U0_D}
-        {VG5 BN5 BN4 BN3 BN2 BN1 BN0}
+        {VG5 PD UF_D U5_D U4_D U3_D U2_D U1_D U0_D}
+        {PB BN5 BN4 BN3 BN2 BN1 BN0}
         {IQ OC OB BP5 BP4 BP3 BP2 BP1 BP0}
         {SQ OA NR}
         {VBB SR VR}
         {VSS}
-        {PB}
         {NB}
     }
     mirror.gates {
-        {VDD VR}
-        {PB}
+        {VDD}
+        {PB VR}
         {SR}
     }
     mirror.contacts {
         {VDD OA}
         {VBB NB OB}
-        {PB VR}
-        {TAIL}
+        {PB VR TAIL}
     }
     servo.gates {
         {OC SR}
-        {VSS}
-        {VR}
+        {VSS VR}
     }
     servo.contacts {
         {VDD SU OA}
@@ -228,8 +225,7 @@ set channels {
         {PD}
         {NR}
         {PB}
-        {NB}
-        {SU}
+        {NB SU}
     }
 }
 
@@ -237,9 +233,9 @@ set channels {
 # The bit trunks keep clear of the DAC drain tracks at x = 172 to 180 and 245
 # to 251 and of the resistor drops at x = 201 to 205.
 set trunks {
-    VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   OC 63.515    VG5R 66.545
-    PB 80.135    VG5 86.305   SR 87.825    SU 110.785   NB 112.11    OA 113.5
-    TAIL 119.155 NR 120.52    VSS 128.455  PD 129.785   OB 136.05    VR 145.415
+    VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   VSS 60.0     OC 63.515
+    VG5R 66.545  PB 80.135    VG5 86.305   SR 87.825    VR 98.0      NB 112.11
+    SU 114.9     OA 116.5     TAIL 119.155 NR 120.52    PD 129.785   OB 136.05
     BP5 182.6    F0_5 184.0   BN5 185.5    F0_4 193.0   BN4 195.0    BP4 197.0
     F0_3 206.5   BN3 208.5    BP3 210.5    F0_2 218.0   BN2 220.0    BP2 222.0
     F0_1 231.0   BN1 233.0    BP1 235.0    F0_0 240.0   BN0 241.6    BP0 243.2
@@ -748,8 +744,8 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcg5 w $cap_size l $cap_size w
 select cell xcg5
 lassign [lmap v [select bbox] {expr {$v * 0.005}}] cap_x1 cap_y1 cap_x2 cap_y2
 select clear
-set vss_x [expr {$cap_x + 0.4}]
-set vg5_x [expr {$cap_x + $cap_size + 2.9}]
+set vss_x [expr {$cap_x + 1.6}]
+set vg5_x [expr {$cap_x - 2.6}]
 vwire metal3 $vss_x $bus_y(logic.contacts,VSS) [expr {$cap_y1 + 1.0}] $trunk_width
 drop logic.contacts VSS $vss_x
 
