@@ -71,7 +71,8 @@ set pattern {
 
 # device rows below the DAC, top to bottom
 # Each row lists its devices as name, model, W, L, fingers, gate nets and
-# contact nets, placed left to right, and "-" marks a contact left open.
+# contact nets, placed left to right. "-" marks a contact left open, and "="
+# a gate tied over the device to the contact on its left.
 # An "at" line moves the next device to the given x, and a "tap" line starts
 # a new tap and well segment for the net it names. Gates rise to the channel
 # above the row, sources and drains drop to the channel below it. The bit
@@ -161,7 +162,7 @@ set rows {
         MA1B   pfet 3.75 3 8 {SR SR SR SR SR SR SR SR} {OA TAIL OA TAIL OA TAIL OA TAIL OA}
     }
     core n {
-        DN1    nfet 8 16 1 {VSS} {VSS VSS}
+        DN1    nfet 8 16 1 {=} {VSS VSS}
         MND1   nfet 8 16 1 {NB} {PD VSS}
         MN2A   nfet 8 16 1 {NB} {NR PB}
         MND2   nfet 8 16 1 {NB} {PD VSS}
@@ -171,7 +172,7 @@ set rows {
         MND3   nfet 8 16 1 {NB} {VSS PD}
         MN2D   nfet 8 16 1 {NB} {PB NR}
         MND4   nfet 8 16 1 {NB} {VSS PD}
-        DN2    nfet 8 16 1 {VSS} {VSS VSS}
+        DN2    nfet 8 16 1 {=} {VSS VSS}
         MSTART3 nfet 2 0.5 4 {NB NB NB NB} {SU VSS SU VSS SU}
     }
 }
@@ -217,7 +218,6 @@ set channels {
         {VG5 OB}
     }
     core.gates {
-        {VSS}
         {NB}
     }
     core.contacts {
@@ -588,7 +588,12 @@ foreach name [dict keys $spec] {
     set row [dict get $d row]
     set i 0
     foreach net [dict get $d gates] {
-        riser $row.gates $net [gx $name $i] [dget $name pad_y]
+        if {$net eq "="} {
+            hwire metal1 [dget $name pad_y] [cx $name $i] [gx $name $i]
+            vwire metal1 [cx $name $i] [expr {[dget $name y] + [dget $name w] / 2.0}] [dget $name pad_y]
+        } else {
+            riser $row.gates $net [gx $name $i] [dget $name pad_y]
+        }
         incr i
     }
     set j 0
