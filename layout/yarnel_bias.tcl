@@ -243,7 +243,7 @@ set trunks {
 set bus_width 0.4
 set bus_pitch 0.54
 set trunk_width 0.4
-set tap_drop 0.5
+set tap_drop 0.4
 
 # R_B and R_x segments, left to right, with a dummy at each end
 # Both counts are odd, so the B segments are spread evenly rather than
@@ -529,7 +529,7 @@ foreach row [lreverse $row_list] {
 
 # The array is split at the centre by a tap row, and each half gets a dummy
 # row against it, because no pdiff may lie 15 um or more from an n-tap (LU.3).
-set dac_y [expr {$y + 1.6}]
+set dac_y [expr {$y + 1.3}]
 set low_tap_y [expr {$dac_y - 1.1}]
 set mid_tap_y [expr {$dac_y + $centre_row * $row_pitch + 0.5 + 0.85}]
 set upper_y [expr {$mid_tap_y + 1.3}]
