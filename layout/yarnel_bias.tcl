@@ -503,7 +503,7 @@ proc row_height {row} {
     foreach name $row_devices($row) {
         set d [dict get $spec $name]
         set gpc [expr {[string match *pfet* [dict get $d model]] ? 0.32 : 0.275}]
-        set top [expr {max($top, [dict get $d w] + $gpc + 0.3)}]
+        set top [expr {max($top, [dict get $d w] + $gpc + 0.2)}]
     }
     return $top
 }
@@ -519,12 +519,12 @@ proc stack_channel {channel base direction} {
     }
     return [expr {$base + $count * $bus_pitch}]
 }
-set y 0.3
+set y 0.1
 foreach row [lreverse $row_list] {
     set y [stack_channel $row.contacts $y -1]
     set row_y($row) [expr {$y + $tap_drop + 0.3}]
     set y [expr {$row_y($row) + [row_height $row] + 0.1}]
-    set y [expr {[stack_channel $row.gates $y 1] + 0.1}]
+    set y [stack_channel $row.gates $y 1]
 }
 
 # The array is split at the centre by a tap row, and each half gets a dummy
