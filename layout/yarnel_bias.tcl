@@ -529,10 +529,10 @@ foreach row [lreverse $row_list] {
 
 # The array is split at the centre by a tap row, and each half gets a dummy
 # row against it, because no pdiff may lie 15 um or more from an n-tap (LU.3).
-set dac_y [expr {$y + 1.3}]
-set low_tap_y [expr {$dac_y - 1.1}]
+set dac_y [expr {$y + 1.15}]
+set low_tap_y [expr {$dac_y - 0.95}]
 set mid_tap_y [expr {$dac_y + $centre_row * $row_pitch + 0.5 + 0.85}]
-set upper_y [expr {$mid_tap_y + 1.3}]
+set upper_y [expr {$mid_tap_y + 0.85}]
 proc dac_row_y {r} {
     global dac_y upper_y row_pitch centre_row
     if {$r < $centre_row} {
