@@ -243,7 +243,7 @@ set trunks {
 set bus_width 0.4
 set bus_pitch 0.54
 set trunk_width 0.4
-set tap_drop -0.2
+set tap_drop -0.35
 
 # R_B and R_x segments, left to right, with a dummy at each end
 # Both counts are odd, so the B segments are spread evenly rather than
