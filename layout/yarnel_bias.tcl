@@ -243,7 +243,12 @@ set trunks {
 set bus_width 0.4
 set bus_pitch 0.54
 set trunk_width 0.4
-set tap_drop -0.35
+
+# A row starts 0.05 um below the top of its contact channel, so its tap strip
+# lies over the first two tracks. The device contacts keep 0.18 um from a via
+# on the first track, but no via of another net may come within 0.5 um of the
+# tap contact at the start of a segment.
+set row_lift -0.05
 
 # R_B and R_x segments, left to right, with a dummy at each end
 # Both counts are odd, so the B segments are spread evenly rather than
@@ -522,7 +527,7 @@ proc stack_channel {channel base direction} {
 set y 0.1
 foreach row [lreverse $row_list] {
     set y [stack_channel $row.contacts $y -1]
-    set row_y($row) [expr {$y + $tap_drop + 0.3}]
+    set row_y($row) [expr {$y + $row_lift}]
     set y [expr {$row_y($row) + [row_height $row] + 0.1}]
     set y [stack_channel $row.gates $y 1]
 }
