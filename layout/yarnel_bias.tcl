@@ -179,7 +179,7 @@ set rows {
 
 # metal2 tracks of each channel, from its row outward
 # The resistors hang 1 um below the VSS, VR and NR buses of logic.contacts,
-# so every track of that channel that runs right of x = 200 must lie above
+# so every track of that channel that runs right of x = 199 must lie above
 # those three.
 set channels {
     logic.gates {
@@ -230,8 +230,8 @@ set channels {
 }
 
 # metal3 trunks, each through every bus of its net, ports on to the lower edge
-# The bit trunks keep clear of the DAC drain tracks at x = 172 to 180 and 245
-# to 251 and of the resistor drops at x = 201 to 205.
+# The bit trunks keep clear of the drain drops and of the resistor drops at
+# x = 200 to 204.
 set trunks {
     VBB 21.495   VCM 24.81    IQ 43.335    VDD 55.995   VSS 60.0     OC 63.515
     VG5R 66.545  PB 80.135    VG5 86.305   SR 87.825    VR 98.0      NB 112.11
@@ -363,7 +363,6 @@ proc gx {name i} {
     return [expr {[dget $name x] + $i * [dget $name pitch] + [dget $name l] / 2.0}]
 }
 
-#
 # ---------------------------------------------------------------------------
 
 # start from an empty cell
