@@ -337,9 +337,13 @@ dummy row at each end of its two halves and an n-tap row below, between and
 above them. Row r of the pattern is the mirror image of row 40 - r, so every
 bit and the diode units have their centroid on the centre of the array, and
 the script checks the unit count and centroid of each bit before it draws.
-CG5 (32 um square) lies over the middle column. Below the array, four device
-rows each have a channel of metal2 buses above them for their gates and one
-below for their sources, drains and taps:
+Each drain net runs up a metal3 track beside each column device. PD joins its
+tracks through the gate bars, and every other drain net through a metal2 bus
+between the lower rows of the array, which drops beside its switch. CG5 (32 um
+square) lies over the middle column.
+
+Below the array, four device rows each have a channel of metal2 buses above
+them for their gates and one below for their sources, drains and taps:
 
 ======  ================================================================
 Row     Devices, left to right
@@ -355,15 +359,17 @@ core    the NMOS core mirror and the DAC reference, interdigitated between
         two dummies, and the start-up sink
 ======  ================================================================
 
-R_B and R_x are one row of 38 equal res_high_po segments right of the mirror
-and servo rows, interleaved with a dummy at each end. The ports are metal3
-trunk ends on the lower edge.
+Each quarter of the servo pair (MA1 and MA2, W 60 in the schematic) is drawn
+as eight fingers of W 3.75, so that the mirror and servo rows are no taller
+than their other devices. R_B and R_x are one row of 38 equal res_high_po
+segments right of the mirror, servo and core rows, interleaved with a dummy at
+each end. The ports are metal3 trunk ends on the lower edge.
 
 ``signoff run signoff/bias.toml`` finds the extracted cell clean in Magic's
-and KLayout's DRC and matched in LVS. The cell is 256.36 um wide and 109.18 um
-tall, 28 006 um\ :sup:`2` as signoff measures it, against a budget of
-23 000 um\ :sup:`2`. The DAC array with its taps takes the top 53 um, and the
-four rows with their channels the lower 56 um.
+and KLayout's DRC and matched in LVS. The cell is 255.51 um wide and 89.79 um
+tall, 22 956 um\ :sup:`2` as signoff measures it, within the budget of
+23 000 um\ :sup:`2`. The DAC array with its taps takes the top 52 um, and the
+four rows with their channels the lower 38 um.
 
 yarnel_qdac
 -----------

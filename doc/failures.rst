@@ -294,13 +294,33 @@ Shared tracks in the bias block's tables
 
 Area of the bias block
    The first drawn bias block was 256.36 x 136.55 um (35 026 um2) against its
-   budget of 23 000 um2. Its channels held 67 tracks, many of them for the six
-   bit buffers, which sat in the logic and switch rows far from their DAC drain
-   buses, and the switches had a row and two channels of their own. The bits now
-   sit in alternating p and n segments at the right end of the logic row,
-   which took over the switch row, two start-up devices moved beside the trunks
-   of their nets, the bus pitch is 0.55 um and the row margins are tighter. The
-   block is now 256.36 x 109.18 um (28 006 um2 from the block's sign-off run),
-   still over the budget. The DAC array with its taps is 256 x 53 um on its own.
-   Folded into four units a row, it would be about 174 um wide and 81 um tall,
-   but the core mirror row (199 um) can't sit beside it, so the block grows.
+   budget of 23 000 um2. Its channels held 67 metal2 tracks, many of them for
+   the six bit buffers, which sat far from their switches, and for the eight
+   DAC drain nets, which ran the full width below the array. The switches had a
+   row of their own, and the servo pair's quarters (W 7.5) set the height of
+   two rows. The bits now sit in alternating p and n segments at the right end
+   of the logic row, which took over the switch row. The drain nets run on
+   metal2 between the lower rows of the array and drop beside their switches,
+   the quarters are eight fingers of 3.75 um, several trunks moved so that
+   nets share tracks, and the rows sit closer to their channels. The block is
+   now 255.51 x 89.79 um, 22 956 um2 in its sign-off run, with 29 tracks. The
+   DAC array with its taps is 256 x 52 um on its own. Folded into four units a
+   row, it would be about 174 um wide and 81 um tall, and the core mirror row
+   (199 um) could not sit beside it, so the array keeps three column devices.
+
+CG5 plate drop beside the NB trunk
+   Once VSS and NB took neighbouring tracks of the logic row's contact channel,
+   the metal3 drop from the bottom plate of CG5 to VSS ended 0.14 um above the
+   top of the NB trunk (Magic 12 points, KLayout 1). The drop now leaves the
+   plate 1.6 um from its left edge, 1.1 um beside the trunk.
+
+Margins of the bias block's rows
+   Three margins were taken too far while the block was made smaller. With the
+   DAC array 1.1 um above the gate channel of the logic row, the tap below the
+   array came within 0.14 um of the vias on the channel's top track (Magic 40
+   points, KLayout 10). With 0.1 um above the gate pads of a row, the first
+   track's vias met the pads (168 and 24). With the tap rows of the array 0.6 um
+   from its outer rows, the taps ran into the overlapped gate poly (several
+   thousand points). The array now starts 1.15 um above the channel, the rows
+   keep 0.2 um above their pads and each tap row of the array stays 0.85 um
+   above the row below it.
