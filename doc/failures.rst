@@ -289,3 +289,80 @@ Q DAC replica quad spacing
    centre. Magic's own check in the script also found the contact rows of the
    substrate ring 0.12 um apart at its corners, so the rows now stop 0.35 um
    short of each corner.
+
+Top plate of the bias block's MIM capacitor
+   LVS on the GDS found the top plate of CG5 on a net of its own, while an
+   extraction of the Magic cell had it on VG5. The first metal4 strap ran to the
+   generator's metal4 strip along the right edge, which is the bottom plate, and
+   the via3 that then joined the strap to VG5 was drawn 0.2 um square, so Magic
+   wrote no cut for it in the GDS. The strap now leaves the top plate over its
+   upper edge, and every via3 is drawn with its 0.06 um border.
+
+Dummy rows of the f0 DAC in LVS
+   LVS counted one pfet too many on PD, because the dummy rows of the DAC array
+   share the units' overlapped gate poly. Their contacts are on VDD but their
+   gates on PD, so they are not shorted devices and stay in the extraction. The
+   schematic now holds them (MUDUMMY, 48 devices).
+
+Taps of the f0 DAC array
+   Magic's LU.3 rule found 551 points of pdiff more than 15 um from an n-tap,
+   because the 41 rows of the array (47 um) had a tap along the top only. The
+   array is now split at its centre into two halves of 21 and 22 rows, each with
+   a dummy row at both ends, and n-taps run below, between and above the halves.
+
+Bus spacing in the bias block's channels
+   Two buses of different nets on one channel track came 0.1 um apart once the
+   buses were widened to 0.4 um to cover their via pads, which had left notches.
+   Two buses on one track now keep the bus width plus 0.2 um between their
+   ends, which the layout script checks before it draws.
+
+Bus pitch in the bias block's channels
+   With the channel tracks at 0.5 um pitch and the buses 0.3 um wide, Magic and
+   KLayout found a metal2 gap of 0.065 um between a via1 pad and a via2 pad of
+   one net on one track, because both pads are wider than the bus. The buses
+   stay 0.4 um wide, which covers the pads, and the pitch is 0.55 um.
+
+Tap strips of the mixed logic row
+   Once the logic row was split into alternating n and p tap segments, Magic
+   (24 points) and KLayout (6) found local interconnect enclosing a tap contact
+   by less than 0.08 um at the ends of the short segments, because the li strip
+   stopped 0.05 um inside the diffusion. The li now covers the whole tap strip.
+
+Shared tracks in the bias block's tables
+   When MSUF moved to the right end of the logic row, its VSS gate bus reached
+   the OB bus on the same track of the gate channel. The layout script's own
+   check stopped the run before anything was written, and OB moved to the
+   track of VCM.
+
+Area of the bias block
+   The first drawn bias block was 256.36 x 136.55 um (35 026 um2) against its
+   budget of 23 000 um2. Its channels held 67 metal2 tracks, many of them for
+   the six bit buffers, which sat far from their switches, and for the eight
+   DAC drain nets, which ran the full width below the array. The switches had a
+   row of their own, and the servo pair's quarters (W 7.5) set the height of
+   two rows. The bits now sit in alternating p and n segments at the right end
+   of the logic row, which took over the switch row. The drain nets run on
+   metal2 between the lower rows of the array and drop beside their switches,
+   the quarters are eight fingers of 3.75 um, several trunks moved so that
+   nets share tracks, and the rows sit closer to their channels. The block is
+   now 255.51 x 89.79 um, 22 956 um2 in its sign-off run, with 29 tracks. The
+   DAC array with its taps is 256 x 52 um on its own. Folded into four units a
+   row, it would be about 174 um wide and 81 um tall, and the core mirror row
+   (199 um) could not sit beside it, so the array keeps three column devices.
+
+CG5 plate drop beside the NB trunk
+   Once VSS and NB took neighbouring tracks of the logic row's contact channel,
+   the metal3 drop from the bottom plate of CG5 to VSS ended 0.14 um above the
+   top of the NB trunk (Magic 12 points, KLayout 1). The drop now leaves the
+   plate 1.6 um from its left edge, 1.1 um beside the trunk.
+
+Margins of the bias block's rows
+   Three margins were taken too far while the block was made smaller. With the
+   DAC array 1.1 um above the gate channel of the logic row, the tap below the
+   array came within 0.14 um of the vias on the channel's top track (Magic 40
+   points, KLayout 10). With 0.1 um above the gate pads of a row, the first
+   track's vias met the pads (168 and 24). With the tap rows of the array 0.6 um
+   from its outer rows, the taps ran into the overlapped gate poly (several
+   thousand points). The array now starts 1.15 um above the channel, the rows
+   keep 0.2 um above their pads and each tap row of the array stays 0.85 um
+   above the row below it.
