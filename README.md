@@ -86,7 +86,7 @@ Rows that are not met are listed with their best figure and reason in
 | Pin | Dir | Function |
 |---|---|---|
 | INP, INN | in | transducer, AC-coupled, biased inside to VCMI through 36 kohm (33 to 38 kohm over the corners) |
-| OUTP, OUTN | out | bandpass output to the comparator, about 0.3 V common mode |
+| OUTP, OUTN | out | bandpass output to the comparator, common mode 0.27 to 0.35 V over the corners; the comparator must accept 0.1 to 0.55 V on each input (0.6 Vpp differential) |
 | F0_5 .. F0_0 | in | f0 trim code, CMOS levels, static (F0_5 is the MSB) |
 | Q_4 .. Q_0 | in | Q trim code, CMOS levels, static (Q_4 is the MSB) |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 85 C |
