@@ -394,3 +394,13 @@ def test_peak_frequency_refuses_garbled():
         measure.peak_frequency(f, -np.ones(11))
     with pytest.raises(measure.MeasurementError):
         measure.peak_frequency(f[:2], np.ones(2))
+
+
+@pytest.mark.parametrize("q", [8.0, 16.0, 25.0])
+def test_f0_and_q_at_the_anchor_grid(q):
+    print(f"biquad of Q {q} at 400 points a decade, as the macro anchors sample it")
+    freq = np.logspace(np.log10(0.8e6), np.log10(5e6), int(400 * np.log10(5 / 0.8)) + 1)
+    s = 1j * freq / 2.013e6
+    f0, read_q = f0_q_from_ac(freq, np.abs((s / q) / (s * s + s / q + 1)))
+    assert f0 == pytest.approx(2.013e6, rel=5e-5)
+    assert read_q == pytest.approx(q, rel=2e-4)
