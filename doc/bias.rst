@@ -89,13 +89,8 @@ stability testbench opens it together with the servo at VG5R.
 
 A copy of one unit half with its gates on VCM and VG5 sinks IQ from the Q DAC,
 so IQ follows the f0 code and a change of the f0 code leaves the ratio I_Q/I_h
-unchanged. A second copy feeds the PMOS mirror MPV1 and MPV2, which sources I_h
-into the low-threshold diode MFR over a diode replica SZ of its own. SZ sits at
-VCM, and VF one V_GS above it. The follower MF, a copy of MFR, drives VCMI from
-VF and idles on a replica sink of I_h, so VCMI sits at SZ. When the pins are
-low at power-up, MF sources tens of microamperes into the pin and cable
-capacitance. VCMI biases the input pins through the macro's resistors. VCM is
-left to drive gates only, so the discharged transducer cannot pull it down.
+unchanged. VCM drives gates only. VCMI, the bias of the input pins, is made from
+VCM and VG5 in the input pin bias block (see Input pin bias).
 VBB is an nfet_01v8 W=2 L=2 diode fed with 1.5 I_ref from the core.
 
 The start-up branch MSTART1 and MSTART2 lifts SU while the core is off. SU turns
@@ -118,7 +113,6 @@ F0_2    in    f0 code
 F0_1    in    f0 code
 F0_0    in    f0 code, LSB
 VCM     out   filter common mode, gate and drain of the replicas
-VCMI    out   input pin bias, a follower copy of VCM
 VG5     out   servo output, drives every M5 gate of the macro
 VG5R    in    gate of the replica M5, tied to VG5 by the macro
 IQ      in    sinks I_h from the Q DAC diode

@@ -247,3 +247,55 @@ Model transient behind the tester
    check. The input unit's delay only turns the phase of the drive, so it is
    left out of the model, and the other units take theirs on the filter's own
    nodes.
+
+Restart of the boost on f0 code edges
+   A boost that runs only at power-up leaves each f0 code step to the two
+   36 kohm resistors. VCMI moves by about 15 mV (16.1 mV from code 28 to 63 at
+   tt), and the pins follow with a time constant of 0.36 ms, so they need about
+   0.6 ms to come within 3 mV (code_wait, 611 us at tt). A restart of the timer
+   from each edge of the f0 code pins was tried, with two small MIM capacitors
+   per pin that kick a node from VSS or VDD into a detector on the timer node.
+   With kicked nodes returned by transistors biased from VCM and PV it brought
+   the wait down to 9.2 us at tt, but the start-up and pins_settle benches then
+   stopped at slow with "timestep too small" at their first time point. With
+   res_high_po returns of 500 squares (about 0.2 Mohm) the kick died within the
+   0.1 us edge of the tester's code pins and never reached the detectors. The
+   restart was removed, and the trim procedure waits code_wait after a change of
+   the f0 code instead.
+
+VCMI slow to fall
+   The flipped follower sources tens of microamperes through MFS but sinks only
+   the fixed 2 I_h of its replica sink, so a VCMI that must fall pulls the 20 nF
+   of the tester fixture down by only about 15 mV in 50 us. A sink of a few tens
+   of microamperes (MXS) is switched onto VCMI while the boost runs.
+
+VCMI high at the fast corner
+   With MFS a low-threshold PMOS of 20/0.35, VCMI sat 41 mV above VCM at ff,
+   85 C. The short device needs almost no gate drive for its share of I_h, so FX
+   rose to within 40 mV of VDD and MPV3 left saturation. MF then carried less
+   than I_h and its V_GS fell. MFS is now 160/1, which keeps FX about 0.25 V
+   below VDD at fast and still sources enough current at slow, where MFS of 40/1
+   had needed about 35 us to charge the pins.
+
+Cascode without a start-up path
+   The cascode MCC, which holds the drain of the current replica at the unit's
+   own drain voltage, takes its gate from VF, and VF is fed from the same
+   replica. From a supply ramp the loop stayed at zero current and VCMI crept to
+   0.17 V in 400 us (tt). A long PMOS diode from VDD to VF (MSU) lifts VF while
+   the loop is off and is cut off once VF is up. An NMOS diode from VDD in the
+   same place stopped the slow-corner transient with "timestep too small" at
+   its first time point.
+
+Pins charged above VCMI at power-up
+   The pins rose to 0.97 V in the first 6 us after a 1 us ramp (tt, tester
+   fixture) and then fell at about 2 mV/us, so they needed 62 us to come within
+   1%. While the mirror is still dead, MF is off and FX sits low, so MFS is fully
+   on and charges the pins towards VDD. A long PMOS (MFH) now holds FX at VDD
+   until VF is up.
+
+Boost ending before the pins at slow
+   At ss and -40 C both pin switches carry little current near 0.85 V, the
+   NMOS because of its body effect and the PMOS because of its threshold, and
+   the timer ended at about 70 us with the pins still 5 mV below VCMI. The
+   timer capacitor was doubled, so that the boost lasts about twice as long as
+   the pins need at every corner.

@@ -15,6 +15,13 @@ The function chooses the codes from these readings and returns them with the
 final f0 and Q. When the part or its readings fail, it raises ``TrimError``
 and returns no code, and you must not write codes to that part.
 
+The input pins reach the tester through its coupling capacitors, and their
+common mode sets the gain of the input unit. After power-up you must wait
+200 us before the first measurement, and after each change of the f0 code
+``measure`` must wait 1 ms before it reads (pins_settle and code_wait rows,
+pins_settle bench with the tester's 50 ohm and 10 nF per pin). A change of the
+Q code alone needs no wait.
+
 Tester interface
 ----------------
 

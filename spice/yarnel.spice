@@ -19,7 +19,7 @@ xcore INP INN BPP BPN LPP LPN SBPP SBPN SLPP SLPN VCM VG5 VG5Q VDD_CORE VSS yarn
 * output followers
 xbuf BPP BPN OUTP OUTN VBB VDD_BUF VSS yarnel_buf
 
-* input pin bias, VCMI and the pin resistors
+* input pin bias, VCMI, the pin resistors and their boost after power-up
 xinbias INP INN VCMI VCM VG5 VDD_BIAS VSS yarnel_inbias
 
 * wire loads, left out of LVS

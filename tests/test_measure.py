@@ -14,6 +14,7 @@ from yarnel.measure import (
     hd3_dbc,
     largest_step_pct,
     q_from_damping,
+    settle_time,
 )
 
 NAN = float("nan")
@@ -394,3 +395,70 @@ def test_peak_frequency_refuses_garbled():
         measure.peak_frequency(f, -np.ones(11))
     with pytest.raises(measure.MeasurementError):
         measure.peak_frequency(f[:2], np.ones(2))
+
+
+# settle_time
+
+
+def exponential(final, step, tau, start=100e-6, stop=2e-3):
+    time = np.linspace(0, stop, 20001)
+    value = np.where(time < start, final - step, final - step * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settle_time_known_answer():
+    print("an exponential approach settles after tau ln(step / band)")
+    time, value = exponential(0.85, 0.013, 360e-6)
+    answer = 360e-6 * math.log(0.013 / 0.003)
+    assert settle_time(time, value, 0.85, 0.003, 100e-6) == pytest.approx(answer, abs=2e-7)
+
+
+def test_settle_time_from_either_side():
+    print("a fall settles as a rise of the same size")
+    time, rise = exponential(0.85, 0.013, 360e-6)
+    fall = 2 * 0.85 - rise
+    assert settle_time(time, fall, 0.85, 0.003, 100e-6) == pytest.approx(
+        settle_time(time, rise, 0.85, 0.003, 100e-6), abs=2e-7)
+
+
+def test_settle_time_scales_with_tau():
+    print("twice the time constant gives twice the wait")
+    time, fast = exponential(0.85, 0.013, 100e-6)
+    _, slow = exponential(0.85, 0.013, 200e-6)
+    ratio = settle_time(time, slow, 0.85, 0.003, 100e-6) / settle_time(time, fast, 0.85, 0.003, 100e-6)
+    assert ratio == pytest.approx(2.0, rel=1e-3)
+
+
+def test_settle_time_already_inside():
+    print("a signal inside the band from the start gives zero")
+    time, value = exponential(0.85, 0.001, 100e-6)
+    assert settle_time(time, value, 0.85, 0.003, 100e-6) == 0.0
+
+
+def test_settle_time_late_excursion_counts():
+    print("a late excursion outside the band moves the answer to after it")
+    time, value = exponential(0.85, 0.013, 50e-6)
+    value = np.where((time > 1.5e-3) & (time < 1.6e-3), 0.86, value)
+    assert settle_time(time, value, 0.85, 0.003, 100e-6) == pytest.approx(1.5e-3, abs=2e-7)
+
+
+def test_settle_time_refuses():
+    print("an unsettled record, a bad band or garbled input fails")
+    time, value = exponential(0.85, 0.013, 2e-3)
+    with pytest.raises(MeasurementError):
+        settle_time(time, value, 0.85, 0.003, 100e-6)
+    time, value = exponential(0.85, 0.013, 100e-6)
+    for band in (0.0, -0.003, NAN):
+        with pytest.raises(MeasurementError):
+            settle_time(time, value, 0.85, band, 100e-6)
+    for start in (-1e-3, 5e-3, NAN):
+        with pytest.raises(MeasurementError):
+            settle_time(time, value, 0.85, 0.003, start)
+    with pytest.raises(MeasurementError):
+        settle_time(time, value, NAN, 0.003, 100e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(time[:-1], value, 0.85, 0.003, 100e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(time, np.where(time > 1e-3, NAN, value), 0.85, 0.003, 100e-6)
+    with pytest.raises(MeasurementError):
+        settle_time(time[::-1], value, 0.85, 0.003, 100e-6)

@@ -239,3 +239,28 @@ def f0_from_gm(g: Mapping[int, float], anchors: Mapping[int, float], reset) -> t
         exponents.append(math.log(f[end] / f[reset]) / math.log(gm[end] / gm[reset]))
     f0 = {code: f[reset] * (value / gm[reset]) ** exponents[code >= reset] for code, value in gm.items()}
     return f0, exponents[0], exponents[1]
+
+
+def settle_time(time_s, value, final, band, start) -> float:
+    """Time from start until value stays within band of final to the end of the record.
+
+    The answer is the time of the first sample after the last one outside the band, so it
+    is exact to one time step. A record that ends outside the band has not settled.
+    """
+    t, v = _axis(time_s, value, "time")
+    final = _finite(final, "final")
+    band = _finite(band, "band")
+    start = _finite(start, "start")
+    if not band > 0:
+        raise MeasurementError(f"band must be positive, got {band:g}")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError(f"start {start:g} s lies outside the record")
+    after = t >= start
+    outside = after & (np.abs(v - final) > band)
+    if outside[-1]:
+        raise MeasurementError(f"the record ends {v[-1] - final:+.4g} from its final value, "
+                               f"outside the band of {band:g}")
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    return float(t[last + 1] - start)
