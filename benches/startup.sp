@@ -52,13 +52,13 @@ foreach ramp 1u 1m
   alterparam rise = $ramp
   reset
   if $ramp = 1u
-    tran 50n 61u 0 50n uic
+    tran 100n 501u 0 100n uic
     let rise = 1e-6
   else
-    tran 1u 1.06m 0 1u uic
+    tran 1u 1.5m 0 1u uic
     let rise = 1e-3
   end
-  let stop = rise + 60e-6
+  let stop = rise + 500e-6
   let i_bias = i(vbias)
   let i_qdac = i(vqdac)
   let i_supply = -i(vsup)

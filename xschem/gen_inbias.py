@@ -15,9 +15,6 @@ START = (0.42, 20)      # MSU and MFH: off once VF is up, leakage only at fast
 SHUNT = (160, 1)        # MFS: FX 0.25 V below VDD at fast, tens of uA into the pins at slow
 PIN_SWITCH = (20, 0.15) # about 1 kohm per pin at slow, where the body effect weakens it
 
-BOOST_SINK = (4, 1)     # MXS: some tens of uA, so that VCMI can also pull the pins down
-SINK_SWITCH = (1, 0.15)
-
 TIMER_SOURCE = (1.25, 20)  # MTI: a trickle of about I_h / 290
 TIMER_CAP = (10, 10)       # MTC, four of them: about 3.4 pF, a boost of 100 to 300 us
 
@@ -58,11 +55,8 @@ def inbias_sheet():
     # the mirror is still dead, and only the sinks bring them back.
     sheet.pmos("MFH", "FX", "VF", "VDD", *START)
 
-    # extra sink while the boost runs, so that VCMI pulls the pins down as well as up
-    sheet.nmos("MXW", "VCMI", "BOOST", "XS", *SINK_SWITCH)
-    sheet.nmos("MXS", "XS", "SZ", "VSS", *BOOST_SINK)
     for net, value in (("SC", "2f"), ("DC", "2f"), ("PV", "5f"), ("VF", "5f"), ("FX", "5f"),
-                       ("SZ", "5f"), ("SZS", "2f"), ("SK", "2f"), ("XS", "2f"), ("VCMI", "20f")):
+                       ("SZ", "5f"), ("SZS", "2f"), ("SK", "2f"), ("VCMI", "20f")):
         sheet.wire(f"C{net}", net, value)
 
     sheet.group("power-up timer", 1200, 1400)
@@ -71,15 +65,17 @@ def inbias_sheet():
     sheet.nmos("MTC", "VSS", "TM", "VSS", *TIMER_CAP, mult=4)
 
     # long first inverter to limit the current while TM crosses, latched by MTL
-    sheet.nmos("MTN", "RUN", "TM", "VSS", 0.42, 2)
-    sheet.pmos("MTP", "RUN", "TM", "VDD", 0.42, 2)
-    sheet.pmos("MTL", "TM", "RUN", "VDD", 0.42, 0.5)
+    sheet.nmos("MTN", "RUN", "TM", "VSS", 0.42, 8)
+    sheet.pmos("MTP", "RUN", "TM", "VDD", 0.42, 8)
+    sheet.pmos("MTL", "TM", "RUN", "VDD", 0.42, 20)
 
-    # switch drivers
-    sheet.nmos("MBN", "BOOSTB", "RUN", "VSS", 0.42, 0.15)
-    sheet.pmos("MBP", "BOOSTB", "RUN", "VDD", 0.84, 0.15)
-    sheet.nmos("MDN", "BOOST", "BOOSTB", "VSS", 0.84, 0.15)
-    sheet.pmos("MDP", "BOOST", "BOOSTB", "VDD", 1.68, 0.15)
+    # Drive the switches through long devices, so that the end of the boost draws no
+    # current spike from the supply and its charge reaches VCMI slowly enough for the
+    # follower to hold it within 1%.
+    sheet.nmos("MBN", "BOOSTB", "RUN", "VSS", 0.42, 20)
+    sheet.pmos("MBP", "BOOSTB", "RUN", "VDD", 0.42, 20)
+    sheet.nmos("MDN", "BOOST", "BOOSTB", "VSS", 0.42, 20)
+    sheet.pmos("MDP", "BOOST", "BOOSTB", "VDD", 0.42, 20)
     for net, value in (("TM", "2f"), ("RUN", "2f"), ("BOOST", "10f"), ("BOOSTB", "10f")):
         sheet.wire(f"C{net}", net, value)
 
