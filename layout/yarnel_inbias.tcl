@@ -2,10 +2,11 @@
 
 set port_order {INP INN VCMI VCM VG5 VDD VSS}
 
-# timer and driver sizes (W, L), as in the schematic
+# timer, driver and start-up sizes (W, L), as in the schematic
 set sizes {
-    MTN {0.42 8}   MTP {0.42 8}   MTL {0.42 20}
-    MBN {0.42 20}  MBP {0.42 20}  MDN {0.42 20}  MDP {0.42 20}
+    MTN {0.42 8}  MTP {0.42 8}  MTL {0.5 20}
+    MBN {0.5 20}  MBP {0.5 20}  MDN {0.5 20}  MDP {0.5 20}
+    MSU {0.5 20}  MFH {0.5 20}
 }
 proc size {name} {
     global sizes
@@ -44,8 +45,8 @@ set rows [list \
     mirror3 p [mirror_row [lindex $mirror_patterns 2]] \
     shunt p [list \
         MFS  plvt 10 1 16 [lrepeat 16 FX] [concat {*}[lrepeat 8 {VDD VCMI}] VDD] \
-        MSU  pfet 0.42 20 1 {VF} {VDD VF} \
-        MFH  pfet 0.42 20 1 {VF} {VDD FX} \
+        MSU  pfet {*}[size MSU] 1 {VF} {VDD VF} \
+        MFH  pfet {*}[size MFH] 1 {VF} {VDD FX} \
         MTI  plvt 1.25 20 1 {PV} {VDD TM} \
         MTL  pfet {*}[size MTL] 1 {RUN} {VDD TM}] \
     follower n {

@@ -11,12 +11,16 @@ HERE = pathlib.Path(__file__).resolve().parent
 # sizes (W, L)
 FOLLOWER = (64, 4)      # MF, MFR and MCC: low V_GS, so that MPV2 stays saturated at slow
 MIRROR = (48, 8)        # MPV1 to MPV3: long, so that their different V_DS move I_h little
-START = (0.42, 20)      # MSU and MFH: off once VF is up, leakage only at fast
+START = (0.5, 20)       # MSU and MFH: off once VF is up, leakage only at fast
 SHUNT = (160, 1)        # MFS: FX 0.25 V below VDD at fast, tens of uA into the pins at slow
 PIN_SWITCH = (20, 0.15) # about 1 kohm per pin at slow, where the body effect weakens it
 
 TIMER_SOURCE = (1.25, 20)  # MTI: a trickle of about I_h / 290
 TIMER_CAP = (10, 10)       # MTC, four of them: about 3.4 pF, a boost of 100 to 300 us
+
+# Long devices are 0.5 um wide, because ngspice refuses the kit's 0.42 um by 20 um
+# bins at ss (negative Pclm) and then has no operating point at the slow corner.
+LONG = (0.5, 20)
 
 # 100 squares of res_high_po, 36 kohm (33 to 38 kohm over the corners)
 R_IN = dict(w=0.35, l=35, model="res_high_po_0p35")
@@ -67,15 +71,15 @@ def inbias_sheet():
     # long first inverter to limit the current while TM crosses, latched by MTL
     sheet.nmos("MTN", "RUN", "TM", "VSS", 0.42, 8)
     sheet.pmos("MTP", "RUN", "TM", "VDD", 0.42, 8)
-    sheet.pmos("MTL", "TM", "RUN", "VDD", 0.42, 20)
+    sheet.pmos("MTL", "TM", "RUN", "VDD", *LONG)
 
     # Drive the switches through long devices, so that the end of the boost draws no
     # current spike from the supply and its charge reaches VCMI slowly enough for the
     # follower to hold it within 1%.
-    sheet.nmos("MBN", "BOOSTB", "RUN", "VSS", 0.42, 20)
-    sheet.pmos("MBP", "BOOSTB", "RUN", "VDD", 0.42, 20)
-    sheet.nmos("MDN", "BOOST", "BOOSTB", "VSS", 0.42, 20)
-    sheet.pmos("MDP", "BOOST", "BOOSTB", "VDD", 0.42, 20)
+    sheet.nmos("MBN", "BOOSTB", "RUN", "VSS", *LONG)
+    sheet.pmos("MBP", "BOOSTB", "RUN", "VDD", *LONG)
+    sheet.nmos("MDN", "BOOST", "BOOSTB", "VSS", *LONG)
+    sheet.pmos("MDP", "BOOST", "BOOSTB", "VDD", *LONG)
     for net, value in (("TM", "2f"), ("RUN", "2f"), ("BOOST", "10f"), ("BOOSTB", "10f")):
         sheet.wire(f"C{net}", net, value)
 
