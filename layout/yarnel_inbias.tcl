@@ -24,8 +24,9 @@ set mirror_drains {A PV B VF C FX}
 # device rows, top to bottom
 # Each row lists its devices as name, model, W, L, fingers, gate nets and
 # contact nets, placed left to right. "-" marks a contact left open, and "="
-# a gate tied over the device to the contact on its left. A "tap" line starts
-# a new tap and well segment for the net it names. Gates rise to the channel
+# a gate tied over the device to the contact on its left. An "at" line moves
+# the next device to the given x, and a "tap" line starts a new tap and well
+# segment for the net it names. Gates rise to the channel
 # above the row, sources and drains drop to the channel below it.
 proc mirror_row {pattern} {
     global mirror_drains
@@ -73,6 +74,7 @@ set rows [list \
         MDP  pfet {*}[size MDP] 1 {BOOSTB} {BOOST VDD}] \
     switch n {
         MTC  nfet 10 10 4 {TM TM TM TM} {VSS VSS VSS VSS VSS}
+        -     at 125.0 0 0 {} {}
         -     tap VDD 0 0 {} {}
         MSPP0 pfet 10 0.15 1 {BOOSTB} {VCMI INP}
         MSPP1 pfet 10 0.15 1 {BOOSTB} {INP VCMI}
@@ -106,9 +108,9 @@ set channels {
 
 # metal3 trunks, each through every bus of its net, ports on to the lower edge
 set trunks {
-    VDD 3.0   VSS 4.0   PV 5.0    VF 6.0     FX 7.0     VCMI 8.0   VCM 9.0
-    VG5 10.0  SZ 11.0   TM 12.0   RUN 13.0   BOOSTB 14.0  BOOST 15.0
-    INP 16.0  INN 17.0
+    VDD 0.6   VSS 1.4   PV 2.2    VF 3.0     FX 3.8     VCMI 4.6   VCM 5.4
+    VG5 6.2   SZ 7.0    TM 7.8    RUN 8.6    BOOSTB 9.4  BOOST 10.2
+    INP 11.0  INN 11.8
 }
 set bus_width 0.4
 set bus_pitch 0.54
@@ -117,8 +119,9 @@ set row_lift -0.05
 
 # pin resistors, left to right, with a dummy at each end
 # Each resistor is two segments of half its length, INP (A) outside and INN
-# (B) inside, so both have their centroid on the middle of the row, which is
-# also the axis of the pin switches above.
+# (B) inside, so both have their centroid on the middle of the row. The row
+# stands above the pin switches on their axis, right of the timer and
+# follower rows.
 set resistor_pattern {D A B B A D}
 set resistor_l 17.5
 
@@ -243,12 +246,16 @@ set models [dict create nfet sky130_fd_pr__nfet_01v8 nlvt sky130_fd_pr__nfet_01v
 
 # set the x of every device and the tap and well segments of each row
 set device_gap 1.2
-set row_start 20.0
+set row_start 14.0
 set well_gap 3.0
 foreach {row type list} $rows {
     set x $row_start
     set well($row) [list [list [expr {$type eq "p" ? "VDD" : "VSS"}] [expr {$x - 1.6}]]]
     foreach {name model w l nf gates contacts} $list {
+        if {$model eq "at"} {
+            set x $w
+            continue
+        }
         if {$model eq "tap"} {
             lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
             set x [expr {$x + $well_gap}]
@@ -263,6 +270,7 @@ foreach {row type list} $rows {
     lset well($row) end end+1 [expr {$x - $device_gap + 0.6}]
     set row_end($row) $x
     lappend row_list $row
+    puts [format "row %-8s ends at x = %.2f um" $row $x]
 }
 
 # stack the rows and their channels from the bottom up
@@ -367,7 +375,7 @@ proc drop {channel net x} {
 
 # ---------------------------------------------------------------------------
 
-# draw the pin resistors as one row of equal segments on the switch axis
+# draw the pin resistors as one row of equal segments over the switch axis
 set resistor_count [llength $resistor_pattern]
 set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l $resistor_l nx $resistor_count guard 0 full_metal 1]
@@ -386,9 +394,17 @@ proc resistor_x {i} {
     global resistor_x0 resistor_pitch
     return [expr {$resistor_x0 + $i * $resistor_pitch}]
 }
-set resistor_top [expr {-1.0}]
+set resistor_bottom [expr {[tcl::mathfunc::max {*}[lmap key [array names bus_y switch.gates,*] {
+    set bus_y($key)}]] + 0.6}]
 set resistor_shift_x [expr {[resistor_x 0] - ($body_x1 + 0.175)}]
-set resistor_shift_y [expr {$resistor_top - $head_y2}]
+set resistor_shift_y [expr {$resistor_bottom - $head_y1}]
+set resistor_left [expr {[resistor_x 0] - 1.0}]
+foreach row {timer follower shunt} {
+    if {$row_end($row) - $device_gap + 1.0 > $resistor_left} {
+        puts "error: row $row runs into the pin resistors"
+        quit -noprompt
+    }
+}
 box values 0 0 0 0
 getcell $resistor_cell child 0 0 parent [grid $resistor_shift_x] [grid $resistor_shift_y]
 identify resistors
