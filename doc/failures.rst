@@ -417,3 +417,45 @@ Boost ending before the pins at slow
    the timer ended at about 70 us with the pins still 5 mV below VCMI. The
    timer capacitor was doubled, so that the boost lasts about twice as long as
    the pins need at every corner.
+
+Long devices without a model at ss
+   The block testbench found no operating point at slow, and no transient
+   either. ngspice stops with "Pclm is not positive" for the kit's
+   nfet_01v8 and pfet_01v8 of 0.42 um by 20 um at ss, so every device of that size
+   (MSU, MFH, MTL, MBN, MBP, MDN and MDP) had no valid model. Devices of
+   0.5 um by 20 um and of 0.42 um by 8 um simulate at every corner. The long
+   devices are now 0.5 um wide, and pins_settle was rerun at tt.
+
+Pin switches with their gate contacts in the tap
+   The first layout drew each pin switch as one device of two 0.15 um gates.
+   For gates that short, the generator puts every second gate contact below
+   the device, where it fell on the tap strip of the row (li, licon and poly
+   errors in Magic and KLayout, and INP shorted to INN and VCMI in LVS). Each
+   switch is now two devices of one gate with their contacts on top.
+
+Port trunk under the metal3 minimum area
+   The INN trunk ran only from the lower edge to the lowest bus, and was
+   below the 0.24 um² minimum area of metal3 (m3.6). Every port trunk now
+   runs at least 1 um up from the lower edge.
+
+DRC inside the layout script
+   Magic crashed (segmentation fault) when the layout script ran its DRC after
+   it had flattened the cell and deleted the drawing cell. The script no longer
+   checks its own DRC, and the sign-off run checks the written GDS in Magic and
+   KLayout.
+
+Block testbench on an ideal servo and the trapezoidal rule
+   The first block testbench started from an operating point, which ngspice
+   could not find at slow for the timer latch, so it starts from a supply ramp.
+   In that transient the charge kicked into the VCM and VG5 gates at the end
+   of the boost made the ideal replica servo ring, and VCM left its value by
+   30 mV. VCM and VG5 now reach the block through ideal buffers. With the
+   trapezoidal rule and a 1 us step VCMI then rang from rail to rail after the
+   boost (tt, schematic and extracted, with and without the tester's 10 nF).
+   The same runs under Gear integration hold VCMI within 0.1 mV, so the
+   testbench runs under Gear, as the pins testbench does.
+
+A measure named after a node
+   The block testbench named a measure vcmi, which made every later v(vcmi)
+   in the control block refer to that scalar. The later measures of VCMI then
+   found nothing. Measures now carry names that no node has.
