@@ -1,8 +1,8 @@
 yarnel_inbias block testbench
 
 .options num_threads=1
-* Gear integration, because with the trapezoidal rule VCMI rang from rail to
-* rail after the end of the boost at a 1 us step
+* Gear integration, because with the trapezoidal rule VCMI rang by hundreds
+* of millivolts after the end of the boost at a 1 us step
 .options method=gear
 
 * filter common mode from a replica of one unit half at I_h and V_R

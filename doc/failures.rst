@@ -450,8 +450,9 @@ Block testbench on an ideal servo and the trapezoidal rule
    In that transient the charge kicked into the VCM and VG5 gates at the end
    of the boost made the ideal replica servo ring, and VCM left its value by
    30 mV. VCM and VG5 now reach the block through ideal buffers. With the
-   trapezoidal rule and a 1 us step VCMI then rang from rail to rail after the
-   boost (tt, schematic and extracted, with and without the tester's 10 nF).
+   trapezoidal rule and a 1 us step VCMI then rang by 0.3 to 2 V peak to peak
+   after the boost (tt, schematic and extracted, with and without the tester's
+   10 nF).
    The same runs under Gear integration hold VCMI within 0.1 mV, so the
    testbench runs under Gear, as the pins testbench does.
 
