@@ -44,8 +44,7 @@ set rows [list \
     mirror1 p [mirror_row [lindex $mirror_patterns 0]] \
     mirror2 p [mirror_row [lindex $mirror_patterns 1]] \
     mirror3 p [mirror_row [lindex $mirror_patterns 2]] \
-    shunt p [list \
-        MFS  plvt 10 1 16 [lrepeat 16 FX] [concat {*}[lrepeat 8 {VDD VCMI}] VDD] \
+    start p [list \
         MSU  pfet {*}[size MSU] 1 {VF} {VDD VF} \
         MFH  pfet {*}[size MFH] 1 {VF} {VDD FX} \
         MTI  plvt 1.25 20 1 {PV} {VDD TM} \
@@ -72,21 +71,22 @@ set rows [list \
         MTP  pfet {*}[size MTP] 1 {TM} {RUN VDD} \
         MBP  pfet {*}[size MBP] 1 {RUN} {BOOSTB VDD} \
         MDP  pfet {*}[size MDP] 1 {BOOSTB} {BOOST VDD}] \
-    switch n {
-        MTC  nfet 10 10 4 {TM TM TM TM} {VSS VSS VSS VSS VSS}
-        -     at 125.0 0 0 {} {}
-        -     tap VDD 0 0 {} {}
-        MSPP0 pfet 10 0.15 1 {BOOSTB} {VCMI INP}
-        MSPP1 pfet 10 0.15 1 {BOOSTB} {INP VCMI}
-        -     tap VSS 0 0 {} {}
-        MSPN0 nlvt 10 0.15 1 {BOOST} {VCMI INP}
-        MSPN1 nlvt 10 0.15 1 {BOOST} {INP VCMI}
-        MSNN0 nlvt 10 0.15 1 {BOOST} {VCMI INN}
-        MSNN1 nlvt 10 0.15 1 {BOOST} {INN VCMI}
-        -     tap VDD 0 0 {} {}
-        MSNP0 pfet 10 0.15 1 {BOOSTB} {VCMI INN}
-        MSNP1 pfet 10 0.15 1 {BOOSTB} {INN VCMI}
-    }]
+    switch n [list \
+        MTC  nfet 10 10 4 {TM TM TM TM} {VSS VSS VSS VSS VSS} \
+        -    tap VDD 0 0 {} {} \
+        MFS  plvt 10 1 16 [lrepeat 16 FX] [concat {*}[lrepeat 8 {VDD VCMI}] VDD] \
+        -     at 125.0 0 0 {} {} \
+        -     tap VDD 0 0 {} {} \
+        MSPP0 pfet 10 0.15 1 {BOOSTB} {VCMI INP} \
+        MSPP1 pfet 10 0.15 1 {BOOSTB} {INP VCMI} \
+        -     tap VSS 0 0 {} {} \
+        MSPN0 nlvt 10 0.15 1 {BOOST} {VCMI INP} \
+        MSPN1 nlvt 10 0.15 1 {BOOST} {INP VCMI} \
+        MSNN0 nlvt 10 0.15 1 {BOOST} {VCMI INN} \
+        MSNN1 nlvt 10 0.15 1 {BOOST} {INN VCMI} \
+        -     tap VDD 0 0 {} {} \
+        MSNP0 pfet 10 0.15 1 {BOOSTB} {VCMI INN} \
+        MSNP1 pfet 10 0.15 1 {BOOSTB} {INN VCMI}]]
 
 # metal2 tracks of each channel, from its row outward
 set channels {
@@ -96,13 +96,13 @@ set channels {
     mirror2.contacts {{VDD} {PV} {VF} {FX}}
     mirror3.gates {{PV}}
     mirror3.contacts {{VDD} {PV} {VF} {FX}}
-    shunt.gates {{FX} {VF} {PV} {RUN}}
-    shunt.contacts {{VDD} {VCMI} {VF} {FX} {TM}}
+    start.gates {{VF} {PV} {RUN}}
+    start.contacts {{VDD} {VF} {FX} {TM}}
     follower.gates {{VF} {VCM} {SZ} {VG5}}
     follower.contacts {{VSS} {DC SZS} {PV SK} {SZ} {VF SC} {VCMI} {FX}}
     timer.gates {{TM} {RUN} {BOOSTB}}
     timer.contacts {{VSS} {VDD} {RUN} {BOOSTB} {BOOST}}
-    switch.gates {{TM} {BOOSTB} {BOOST}}
+    switch.gates {{TM} {FX} {BOOSTB} {BOOST}}
     switch.contacts {{VSS} {VDD} {VCMI} {INP} {INN}}
 }
 
@@ -399,7 +399,7 @@ set resistor_bottom [expr {[tcl::mathfunc::max {*}[lmap key [array names bus_y s
 set resistor_shift_x [expr {[resistor_x 0] - ($body_x1 + 0.175)}]
 set resistor_shift_y [expr {$resistor_bottom - $head_y1}]
 set resistor_left [expr {[resistor_x 0] - 1.0}]
-foreach row {timer follower shunt} {
+foreach row {timer follower start} {
     if {$row_end($row) - $device_gap + 1.0 > $resistor_left} {
         puts "error: row $row runs into the pin resistors"
         quit -noprompt
