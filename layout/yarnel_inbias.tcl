@@ -26,8 +26,9 @@ set mirror_drains {A PV B VF C FX}
 # contact nets, placed left to right. "-" marks a contact left open, and "="
 # a gate tied over the device to the contact on its left. An "at" line moves
 # the next device to the given x, and a "tap" line starts a new tap and well
-# segment for the net it names. Gates rise to the channel
-# above the row, sources and drains drop to the channel below it.
+# segment for the net it names. Gates rise to the channel above the row,
+# sources and drains drop to the channel below it. The pin switches start at
+# x = 125, so that the resistors above them clear the follower row.
 proc mirror_row {pattern} {
     global mirror_drains
     set list {DL plvt 12 8 1 {=} {VDD VDD}}
