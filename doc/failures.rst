@@ -420,11 +420,12 @@ Boost ending before the pins at slow
 
 Long devices without a model at ss
    The block testbench found no operating point at slow, and no transient
-   either. ngspice stops with "Pclm is not positive" for the kit's
-   nfet_01v8 and pfet_01v8 of 0.42 um by 20 um at ss, so every device of that size
-   (MSU, MFH, MTL, MBN, MBP, MDN and MDP) had no valid model. Devices of
-   0.5 um by 20 um and of 0.42 um by 8 um simulate at every corner. The long
-   devices are now 0.5 um wide, and pins_settle was rerun at tt.
+   either. ngspice stopped with "Pclm is not positive" for the kit's
+   nfet_01v8 and pfet_01v8 of 0.42 um by 20 um at ss, which left MSU, MFH,
+   MTL, MBN, MBP, MDN and MDP with no valid model. A deck of one such device
+   stops the same way, while devices of 0.5 um by 20 um and of 0.42 um by
+   8 um simulate at every corner. The long devices are now 0.5 um wide, and
+   pins_settle was rerun at every corner.
 
 Pin switches with their gate contacts in the tap
    The first layout drew each pin switch as one device of two 0.15 um gates.
