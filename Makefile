@@ -83,7 +83,7 @@ datasheet: doc/unit_schematic.png
 
 # simulation and LVS netlists of the drawn leaf cells against those of REFERENCE, device by device
 REFERENCE ?= main
-DRAWN = yarnel_ota yarnel_buf yarnel_qdac yarnel_bias
+DRAWN = yarnel_ota yarnel_buf yarnel_qdac yarnel_bias yarnel_inbias
 SUBCKT_TCL = set undo_type memory; set top_is_subckt 1
 
 compare-netlists:

@@ -4,7 +4,8 @@ yarnel input pins through the tester fixture, after power-up and after f0 code c
 .include $ROOT/spice/yarnel.spice
 .include $ROOT/benches/fixture.spice
 .options num_threads=1
-* Sparse and Gear integration, as in the start-up deck, for the ramp from zero supply
+* Sparse and Gear integration, and every node from zero (uic), as in the start-up deck,
+* for the ramp from zero supply
 .options sparse method=gear
 
 * code changes: reset to 0 at t1, back to reset at t2, reset to 63 at t3
@@ -36,7 +37,7 @@ Ve0 e0 0 pwl(0 0 1u {hi})
 
 * The pins' common mode, VCMI, VCM and the code go to pins.txt, which pins_post.py reads.
 .control
-tran 1u 4000u
+tran 1u 4000u uic
 let v_pins = (v(inp) + v(inn)) / 2
 let v_cmi = v(xdut.xblocks.vcmi)
 let v_cm = v(xdut.xblocks.vcm)

@@ -1,6 +1,6 @@
 .. This file is written by benches/crossings.py (make crossings).
 
-Run of ``make crossings`` on commit a592788, 2026-12-24, schematic netlists.
+Run of ``make crossings`` on commit d87e9ac, 2026-12-24, schematic netlists.
 
 unit (``benches/ota_block.sp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -50,13 +50,13 @@ Q DAC (``benches/qdac_block.sp``)
 figure                cold_high  hot_low  ss_rc_low  ff_rc_high  sf_cold_low  fs_cold_low
 ====================  =========  =======  =========  ==========  ===========  ===========
 deck ran              yes        yes      yes        yes         yes          yes        
-i_q_ua                1.234      2.27     1.669      1.635       1.334        1.375      
-vg5q                  0.9376     1.02     0.9997     0.9205      0.8748       0.9604     
+i_q_ua                1.309      2.405    1.77       1.734       1.415        1.458      
+vg5q                  0.9535     1.051    1.02       0.9442      0.8903       0.9763     
 iq_step_max_pct       3.031      3.018    3.028      3.028       3.034        3.03       
 gq_step_max_pct       8.099      6.871    7.335      7.557       8.183        8.153      
 gq_span               3.843      3.165    3.46       3.589       3.884        3.86       
-loop_pm_min_deg       84.46      85.74    84.97      85.26       84.38        84.82      
-startup_settle_us_1u  6.604      10.4     10.6       10.19       10.77        9.44       
+loop_pm_min_deg       84.46      85.73    84.97      85.26       84.38        84.82      
+startup_settle_us_1u  6.606      10.38    10.6       10.19       10.77        9.442      
 ====================  =========  =======  =========  ==========  ===========  ===========
 
 
@@ -69,19 +69,21 @@ figure           cold_high  hot_low    ss_rc_low  ff_rc_high  sf_cold_low  fs_co
 deck ran         yes        yes        yes        yes         yes          yes        
 vcm              0.89       0.7801     0.89       0.7801      0.8394       0.9025     
 core_current_80  7.526e-05  7.544e-05  7.451e-05  7.612e-05   7.432e-05    7.425e-05  
-f0_80            1.278e+06  1.758e+06  1.616e+06  1.401e+06   1.355e+06    1.336e+06  
-q_80             9.291      8.804      9.044      8.939       9.421        9.412      
+f0_80            1.277e+06  1.757e+06  1.615e+06  1.401e+06   1.354e+06    1.335e+06  
+q_80             9.312      8.856      9.09       8.969       9.453        9.446      
 bp_cm_offset_80  0.007636   -0.01049   0.004338   -0.007843   -0.001279    0.007898   
-bp_cm_pm         71.34      64.03      66.25      68.92       68.97        69.5       
+out_cm_80        0.2934     0.2897     0.2877     0.2948      0.2876       0.2937     
+sink_margin_80   0.1466     0.1059     0.1409     0.111       0.1454       0.1472     
+bp_cm_pm         71.32      64         66.23      68.9        68.95        69.48      
 lp_cm_pm         74.79      68.3       70.45      72.59       72.7         73.34      
-ring_ratio       7.695e-05  1.067e-06  4.507e-06  2.126e-05   5.256e-05    6.063e-05  
+ring_ratio       7.905e-05  1.162e-06  4.725e-06  2.238e-05   5.45e-05     6.397e-05  
 ===============  =========  =========  =========  ==========  ===========  ===========
 
 
 macro (``signoff sim``)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- startup at cold_high, exit status 0: row startup, met on the schematic: 8.13883 us (at most 20) at slow temp=-40.0 vdd=1.98
-- offset at cold_high, exit status 0: offset slow temp=-40.0 vdd=1.98: cm_bp_mv=7.5755, cm_lp_mv=7.5075, vos_bp_mv=2.2873e-09, vos_mv=1.9141e-09
-- startup at hot_low, exit status 0: row startup, met on the schematic: 12.3267 us (at most 20) at fast temp=85.0 vdd=1.62
-- offset at hot_low, exit status 0: offset fast temp=85.0 vdd=1.62: cm_bp_mv=-14.547, cm_lp_mv=-14.69, vos_bp_mv=2.7461e-09, vos_mv=2.338e-09
+- startup at cold_high, exit status 0: row startup, met on the schematic: 8.09381 us (at most 20) at slow temp=-40.0 vdd=1.98 row startup_cm, met on the schematic: 7.577 mV (at most 40) at slow temp=-40.0 vdd=1.98 row startup_vcmi, met on the schematic: 0.477 mV (at most 10) at slow temp=-40.0 vdd=1.98 row startup_supply, met on the schematic: 0 % (at most 3) at slow temp=-40.0 vdd=1.98
+- offset at cold_high, exit status 0: offset slow temp=-40.0 vdd=1.98: cm_bp_mv=7.577, cm_lp_mv=7.5075, vos_bp_mv=4.3992e-09, vos_mv=3.8198e-09
+- startup at hot_low, exit status 1: row startup, met on the schematic: 12.3517 us (at most 20) at fast temp=85.0 vdd=1.62 row startup_cm, met on the schematic: 14.689 mV (at most 40) at fast temp=85.0 vdd=1.62 row startup_vcmi, missed on the schematic: 14.282 mV (at most 10) at fast temp=85.0 vdd=1.62 row startup_supply, met on the schematic: 0 % (at most 3) at fast temp=85.0 vdd=1.62
+- offset at hot_low, exit status 0: offset fast temp=85.0 vdd=1.62: cm_bp_mv=-14.544, cm_lp_mv=-14.69, vos_bp_mv=4.6281e-09, vos_mv=-2.6016e-05

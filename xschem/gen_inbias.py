@@ -16,6 +16,7 @@ SHUNT = (160, 1)        # MFS: FX 0.25 V below VDD at fast, tens of uA into the 
 PIN_SWITCH = (20, 0.15) # about 1 kohm per pin at slow, where the body effect weakens it
 
 TIMER_SOURCE = (1.25, 20)  # MTI: a trickle of about I_h / 290
+TIMER_SUPPLY = (4, 4)      # MTS: about 90 nA for the timer's inverters, latch and drivers
 TIMER_CAP = (10, 10)       # MTC, four of them: about 3.4 pF, a boost of 100 to 300 us
 
 # Long devices are 0.5 um wide, because ngspice refuses the kit's 0.42 um by 20 um
@@ -68,19 +69,22 @@ def inbias_sheet():
     sheet.pmos("MTI", "TM", "PV", "VDD", *TIMER_SOURCE, model="pfet_01v8_lvt")
     sheet.nmos("MTC", "VSS", "TM", "VSS", *TIMER_CAP, mult=4)
 
-    # long first inverter to limit the current while TM crosses, latched by MTL
+    # Feed the timer's inverters, latch and switch drivers from one starved source of
+    # about 90 nA, so that neither the crossing of TM nor the end of the boost draws more
+    # than 0.1 uA from the supply. The switch gates then move over a few microseconds,
+    # and VCMI absorbs their charge.
+    sheet.pmos("MTS", "RS", "PV", "VDD", *TIMER_SUPPLY, model="pfet_01v8_lvt")
     sheet.nmos("MTN", "RUN", "TM", "VSS", 0.42, 8)
-    sheet.pmos("MTP", "RUN", "TM", "VDD", 0.42, 8)
-    sheet.pmos("MTL", "TM", "RUN", "VDD", *LONG)
+    sheet.pmos("MTP", "RUN", "TM", "RS", 0.42, 8)
+    sheet.pmos("MTL", "TM", "RUN", "RS", 0.42, 4)
 
-    # Drive the switches through long devices, so that the end of the boost draws no
-    # current spike from the supply and its charge reaches VCMI slowly enough for the
-    # follower to hold it within 1%.
+    # switch drivers: the NMOS long, so that no driver pulls its gate down faster
+    # than the starved PMOS pulls it up
     sheet.nmos("MBN", "BOOSTB", "RUN", "VSS", *LONG)
-    sheet.pmos("MBP", "BOOSTB", "RUN", "VDD", *LONG)
+    sheet.pmos("MBP", "BOOSTB", "RUN", "RS", 0.42, 4)
     sheet.nmos("MDN", "BOOST", "BOOSTB", "VSS", *LONG)
-    sheet.pmos("MDP", "BOOST", "BOOSTB", "VDD", *LONG)
-    for net, value in (("TM", "2f"), ("RUN", "2f"), ("BOOST", "10f"), ("BOOSTB", "10f")):
+    sheet.pmos("MDP", "BOOST", "BOOSTB", "RS", 0.42, 4)
+    for net, value in (("TM", "2f"), ("RS", "2f"), ("RUN", "2f"), ("BOOST", "10f"), ("BOOSTB", "10f")):
         sheet.wire(f"C{net}", net, value)
 
     sheet.group("input pin bias", 1200, 0)
