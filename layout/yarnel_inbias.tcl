@@ -4,8 +4,8 @@ set port_order {INP INN VCMI VCM VG5 VDD VSS}
 
 # timer, driver and start-up sizes (W, L), as in the schematic
 set sizes {
-    MTN {0.42 8}  MTP {0.42 8}  MTL {0.5 20}
-    MBN {0.5 20}  MBP {0.5 20}  MDN {0.5 20}  MDP {0.5 20}
+    MTS {4 4}     MTN {0.42 8}  MTP {0.42 8}  MTL {0.42 4}
+    MBN {0.5 20}  MBP {0.42 4}  MDN {0.5 20}  MDP {0.42 4}
     MSU {0.5 20}  MFH {0.5 20}
 }
 proc size {name} {
@@ -49,7 +49,7 @@ set rows [list \
         MSU  pfet {*}[size MSU] 1 {VF} {VDD VF} \
         MFH  pfet {*}[size MFH] 1 {VF} {VDD FX} \
         MTI  plvt 1.25 20 1 {PV} {VDD TM} \
-        MTL  pfet {*}[size MTL] 1 {RUN} {VDD TM}] \
+        MTL  pfet {*}[size MTL] 1 {RUN} {RS TM}] \
     follower n {
         DFL  nlvt 12.8 4 1 {=} {VSS VSS}
         MCC  nlvt 12.8 4 5 {VF VF VF VF VF} {DC PV DC PV DC PV}
@@ -69,13 +69,14 @@ set rows [list \
         MBN  nfet {*}[size MBN] 1 {RUN} {BOOSTB VSS} \
         MDN  nfet {*}[size MDN] 1 {BOOSTB} {BOOST VSS} \
         -    tap VDD 0 0 {} {} \
-        MTP  pfet {*}[size MTP] 1 {TM} {RUN VDD} \
-        MBP  pfet {*}[size MBP] 1 {RUN} {BOOSTB VDD} \
-        MDP  pfet {*}[size MDP] 1 {BOOSTB} {BOOST VDD}] \
+        MTP  pfet {*}[size MTP] 1 {TM} {RUN RS} \
+        MBP  pfet {*}[size MBP] 1 {RUN} {BOOSTB RS} \
+        MDP  pfet {*}[size MDP] 1 {BOOSTB} {BOOST RS}] \
     switch n [list \
         MTC  nfet 10 10 4 {TM TM TM TM} {VSS VSS VSS VSS VSS} \
         -    tap VDD 0 0 {} {} \
         MFS  plvt 10 1 16 [lrepeat 16 FX] [concat {*}[lrepeat 8 {VDD VCMI}] VDD] \
+        MTS  plvt {*}[size MTS] 1 {PV} {VDD RS} \
         -     at 125.0 0 0 {} {} \
         -     tap VDD 0 0 {} {} \
         MSPP0 pfet 10 0.15 1 {BOOSTB} {VCMI INP} \
@@ -98,20 +99,22 @@ set channels {
     mirror3.gates {{PV}}
     mirror3.contacts {{VDD} {PV} {VF} {FX}}
     start.gates {{VF} {PV} {RUN}}
-    start.contacts {{VDD} {VF} {FX} {TM}}
+    start.contacts {{VDD RS} {VF} {FX} {TM}}
     follower.gates {{VF} {VCM} {SZ} {VG5}}
     follower.contacts {{VSS} {DC SZS} {PV SK} {SZ} {VF SC} {VCMI} {FX}}
     timer.gates {{TM} {RUN} {BOOSTB}}
-    timer.contacts {{VSS} {VDD} {RUN} {BOOSTB} {BOOST}}
-    switch.gates {{TM} {FX} {BOOSTB} {BOOST}}
-    switch.contacts {{VSS} {VDD} {VCMI} {INP} {INN}}
+    timer.contacts {{VSS RS} {VDD} {RUN} {BOOSTB} {BOOST}}
+    switch.gates {{TM} {FX} {PV} {BOOSTB} {BOOST}}
+    switch.contacts {{VSS} {VDD} {RS} {VCMI} {INP} {INN}}
 }
 
 # metal3 trunks, each through every bus of its net, ports on to the lower edge
+# RS has no port, so its trunk stands beside MTS and its buses stay short enough
+# to share a track with VDD or VSS.
 set trunks {
     VDD 0.6   VSS 1.4   PV 2.2    VF 3.0     FX 3.8     VCMI 4.6   VCM 5.4
     VG5 6.2   SZ 7.0    TM 7.8    RUN 8.6    BOOSTB 9.4  BOOST 10.2
-    INP 11.0  INN 11.8
+    INP 11.0  INN 11.8  RS 80.0
 }
 set bus_width 0.4
 set bus_pitch 0.54
