@@ -385,7 +385,9 @@ VCMI slow to fall
    The flipped follower sources tens of microamperes through MFS but sinks only
    the fixed 2 I_h of its replica sink, so a VCMI that must fall pulls the 20 nF
    of the tester fixture down by only about 15 mV in 50 us. A sink of a few tens
-   of microamperes (MXS) is switched onto VCMI while the boost runs.
+   of microamperes (MXS) is switched onto VCMI while the boost runs. MXS was
+   removed again when the switch drivers were slowed (next notes), because the
+   switches then open gently enough for MFS and the replica sink alone.
 
 VCMI high at the fast corner
    With MFS a low-threshold PMOS of 20/0.35, VCMI sat 41 mV above VCM at ff,
@@ -461,3 +463,31 @@ A measure named after a node
    The block testbench named a measure vcmi, which made every later v(vcmi)
    in the control block refer to that scalar. The later measures of VCMI then
    found nothing. Measures now carry names that no node has.
+
+Bias current moving at the end of the boost
+   With the timer's inverters, latch and switch drivers on VDD, the start-up
+   row read 116.9 us at tt and 148.3 us at slow (extracted input pin bias,
+   start-up records of 501 us). The bias block's supply current, which
+   includes this block, left its final value by more than 1% when the boost
+   ended at 100 to 300 us, through the crossing current of the long first
+   inverter and the drivers. MTS now feeds all of them from about 90 nA, and
+   the same records read 11.5 us at tt and 17.3 us at slow on the schematic.
+
+VCMI below VCM at slow
+   VCMI settles 11.2 mV below VCM at slow (start-up records), above the
+   project's 10 mV. At ss, -40 C and 1.62 V MPV2 has 0.14 V of V_SD, against
+   0.69 V on its diode MPV1, and carries 4% less current, so the diode
+   replica and VCMI sit low. In a block testbench at slow (VCMI - VCM -15.9 mV)
+   a longer mirror (L 16 um) read -16.2 mV, a wider mirror (W 192 um)
+   -16.7 mV and wider followers (W 128 um) -13.8 mV. The row stays pending,
+   and a follower of lower threshold, which raises the V_SD of MPV2, is the
+   next step.
+
+Operating points of the DAC benches
+   With every block extracted, one mismatch sample of the f0 DAC bench at slow
+   took 113 s, most of it in operating points: dynamic gmin stepping by the
+   project's factor of 100 gave up on one of the three macro points and fell
+   back to true gmin stepping, and each of the 24 unit-block points needed
+   gmin stepping. With a factor of 10 in those two decks the sample took 72 s
+   and printed the same figures.
+

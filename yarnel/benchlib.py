@@ -185,6 +185,13 @@ xq qbp qbn qbn qbp qbn qbp vcm vg5q vdd 0 yarnel_ota
 """
 
 
+# With every block extracted, dynamic gmin stepping by the factor of 10 finishes most of
+# these operating points, where the project's factor of 100 gives up and falls back to
+# true gmin stepping. A mismatch sample of the f0 DAC bench at slow ran in 72 s against
+# 113 s, with the same g, D, f0 and Q to every printed digit.
+GMIN_STEPPING = ".options gminfactor=10\n"
+
+
 def unit_block(folder, header, netlist, points, at=None):
     """g and D of the unit block at each (f0 code, Q code) in points, in one parse."""
     vdd = (at or (sim.corner()[1], None))[0]
@@ -196,7 +203,7 @@ def unit_block(folder, header, netlist, points, at=None):
                     f"let d_{index} = abs(real(i(vqbp) - i(vqbn)))",
                     f'echo "g_{index} = $&g_{index}"', f'echo "d_{index} = $&d_{index}"',
                     "destroy all"]
-    body = ("Vsup vdd 0 {vdd}\n" + UNIT_BLOCK
+    body = ("Vsup vdd 0 {vdd}\n" + UNIT_BLOCK + GMIN_STEPPING
             + ".include " + str(sim.ROOT / "build" / "xschem" / "yarnel_ota.spice") + "\n"
             + pin_sources("du") + "\n.control\n" + "\n".join(control) + "\n.endc")
     print(f"unit block at {len(points)} pairs of codes", flush=True)
@@ -230,7 +237,7 @@ def anchors(folder, header, netlist, points, at=None):
                     f"let cm_bp_{index} = real(v(cmbp)[0])", f"let cm_lp_{index} = real(v(cmlp)[0])",
                     f'echo "cm_bp_{index} = $&cm_bp_{index}"', f'echo "cm_lp_{index} = $&cm_lp_{index}"',
                     "destroy all"]
-    body = driven_macro() + ".control\n" + "\n".join(control) + "\n.endc"
+    body = driven_macro() + GMIN_STEPPING + ".control\n" + "\n".join(control) + "\n.endc"
     print(f"macro at {len(points)} pairs of codes", flush=True)
     log = sim.run(folder, "anchors", "yarnel macro AC at several codes", body, header, netlist, at)
     result = []
