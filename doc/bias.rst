@@ -1,12 +1,14 @@
-Bias, f0 DAC and Q DAC
-======================
+Bias, f0 DAC, Q DAC and output buffer
+=====================================
 
-Two leaf cells bias every transconductor of yarnel. ``yarnel_bias`` holds a
-constant-gm core with its start-up circuit, the 6-bit f0 DAC, the replica servo
-that makes VG5 and VCM, the input pin bias VCMI, the Q DAC reference current IQ
-and the buffer sink bias VBB. ``yarnel_qdac`` takes IQ and sets the current of
-the damping unit GQ through a 5-bit DAC and a replica of its own, which makes
-VG5Q.
+Three leaf cells bias the transconductors of yarnel and buffer its output.
+``yarnel_bias`` holds a constant-gm core with its start-up circuit, the 6-bit
+f0 DAC, the replica servo that makes VG5 and VCM, the Q DAC reference current
+IQ and the buffer sink bias VBB. ``yarnel_qdac`` takes IQ and sets the current
+of the damping unit GQ through a 5-bit DAC and a replica of its own, which
+makes VG5Q. ``yarnel_buf`` drives the comparator from BP through two source
+followers. The input pin bias VCMI has a block of its own (see the notes of the
+input pin bias).
 
 Both schematics are written by ``xschem/gen_bias.py``. Change the settings at
 the top of the script and run it again rather than editing the schematics::
@@ -458,18 +460,197 @@ conductance rises much faster than I_Q. A Q step is the gQ step times
 b / (b + X), which keeps the largest Q step at 4.6% at three sigma (Mismatch,
 above).
 
+Layout
+~~~~~~
+
+``layout/yarnel_qdac.tcl`` draws the block in Magic with the kit's device
+generators and explicit wires. The tables at the top of the script hold the
+unit pattern, the drain tracks and buses, the x of each code slice and the
+straps of the replica quad. You build the cell and its picture from the
+project root::
+
+    make build/layout/yarnel_qdac.gds
+    $PYTHON_EXE layout/png.py build/layout/yarnel_qdac.gds doc/layout_qdac.png
+
+.. image:: layout_qdac.png
+
+The unit array fills the top 38 um of the block. It has three columns of
+pfet_01v8_lvt W 0.5 L 20 gates, 21.59 um apart, and 35 rows. The 33 inner rows
+follow the pattern in the script, which places the 31 diode units, the 33 fixed
+units and the 2^b units of each bit b. Bit 0 is the middle unit of the centre
+row, and every bit is point-symmetric about it. The fixed and the diode units
+are placed the same way except for one group of three cells each next to the
+centre, whose offsets from the centre add up to zero. Every group thus has its
+centroid on the centre of the array. Each of the 31 full rows holds one diode
+unit, 11, 9 and 11 of them in the three columns. A linear gradient across the
+array then moves the diode and every bit alike, so the ratio of each bit's
+current to IQ, and with it the Q step, is free of the gradient to first
+order. The rows of a pair are 1.14 um apart and the pairs 2.14 um, so in the
+drawn cell the centroids of the groups differ by up to 0.07 um in y. The
+script does not check the pattern before it draws. LVS finds a wrong unit
+count, but not a unit in the wrong place.
+
+Rows come in pairs whose gate pads overlap, so each pair shares one IQ strap.
+A row of three dummies lies above the units, and two dummies at the corners of
+the lowest unit row stand over two more in the row below. The top corners of
+the pattern and the middle of the bottom row are left empty, because a dummy
+there would share its pad with a unit and sit on IQ. A short dummy of W 0.5 L 1
+ends every row at both sides. Every dummy has its gate, source and drain on VDD.
+N-tap columns run beside every column and along both edges, and VDD runs up
+both edges on metal1 and across a metal1 strap under the array. Each column
+has seven metal2 drain tracks left of its drain contacts, IQ nearest. They drop
+to seven metal3 buses (V0_D to V4_D, VF_D and IQ) under the array, which join
+the three columns.
+
+Below the buses, six slices serve bits 4, 3, 2, 1 and 0 and the fixed units,
+from left to right. A bit's slice has an NMOS row and a PMOS row for its two
+inverters (W 0.42 and W 0.84, L 0.15) and its steering pair above them, one
+pfet_01v8_lvt of two W 1 L 0.5 fingers about the unit drain. The first
+inverter drives BN, which turns the bit onto VG5Q, and the second drives BP,
+which dumps it to VSS. BN and BP reach the switch gates through metal3 risers
+and metal2 straps. The fixed slice holds a single switch finger with its gate
+on VSS. A metal2 strap joins the VG5Q sides of all switches, and metal3 trunks
+take VSS and VG5Q down between the slices and the replicas.
+
+The two replicas stand at the lower right as a cross-quad of two rows, in a gap
+of the n-well with a ring of substrate taps around them. An M1 of two W 1 L 1
+fingers stands at the lower left and another at the upper right. An M5 stack of
+two W 0.6 L 2 gates in series through their middle contact stands at the lower
+right and another at the upper left, so M1 and M5 share one centroid. Each
+row ends in a one-finger dummy of its neighbour's size, tied to VSS. The VSS,
+VG5Q and QS straps run on metal2 between the rows. VCM joins the two M1 across
+the diagonal on metal3, and VG5QR joins the M5 gates around the right side on
+metal2.
+
+==========  =====  ======================================================
+Port        Layer  Place
+==========  =====  ======================================================
+Q_4 to Q_0  met2   input gate line of each bit's slice
+IQ          met3   left end of the IQ bus under the array
+VCM         met3   wire across the quad's diagonal
+VG5Q        met2   end of the VG5Q strap at the VG5Q trunk
+VG5QR       met2   side wire right of the quad
+VDD         met1   left edge, 7 um to 11 um above the bottom
+VSS         met1   rail along the bottom, full width
+==========  =====  ======================================================
+
+``signoff run signoff/qdac.toml`` gives SIGNOFF PASS. The extracted cell has no
+violation in Magic's full rules or in KLayout's deck, and LVS matches 134
+devices and 11 ports. Its fault run, which exchanges the drain nets of bits 3
+and 4 in the script, is caught by LVS. The script prints 71.40 x 57.18 um, the
+extent of the cell in Magic. signoff measures the bounding box of the GDS, in
+which the implant of the substrate taps reaches past both side edges, and finds
+4 097 um\ :sup:`2` against the budget of 5 000 um\ :sup:`2` (row qdac_area).
+The extraction adds 830 fF of wiring capacitance.
+
+The cell testbench (``benches/qdac_cell.sp``) sinks 1.6 uA from IQ, holds VCM
+at 0.95 V and closes the loop at VG5Q as the macro does. A second copy with its
+replica off and its output held at the first one's VG5Q reads the DAC current
+at codes 0 and 31. The figures below are from that run, on the extracted
+layout.
+
+=============================  =======  =======  =======  ===================================
+Figure                         tt       slow     fast     Unit and note
+=============================  =======  =======  =======  ===================================
+DAC current at code 0          1.704    1.702    1.709    uA, both replicas
+DAC current at code 31         3.305    3.299    3.313    uA, both replicas
+Code 31 over code 0            1.9389   1.9387   1.9390   row qdac_ratio, 1.90 to 1.98
+VG5Q at code 16                0.858    0.905    0.812    V
+=============================  =======  =======  =======  ===================================
+
+yarnel_buf
+----------
+
+Operation
+~~~~~~~~~
+
+Two source followers carry the bandpass outputs of the core (BPP and BPN) to
+OUTP and OUTN. Each follower (MFP, MFN) is an nfet_01v8_lvt W=40 L=1 with its
+drain on VDD and its body on VSS. Each output is pulled down by an nfet_01v8
+W=20 L=2 sink (MSP, MSN) with its gate on VBB, the gate of the W=2 L=2 diode
+in ``yarnel_bias``, so the sinks copy the diode's 1.5 I_ref at ten times its
+width. The followers are low-threshold devices of W 40 so that the outputs sit
+about 0.3 V above VSS with the inputs at VCM (figures under Layout). A sink then
+stays saturated at the negative peak of a 200 mVpp output, which needs about
+0.25 V of output common mode. The schematic adds 5 fF of estimated wiring to
+each output, which LVS leaves out.
+
+Ports
+~~~~~
+
+======  ====  ===========================================================
+Port    Dir   Function
+======  ====  ===========================================================
+INP     in    positive input, BPP in the macro
+INN     in    negative input, BPN in the macro
+OUTP    out   output of the INP follower
+OUTN    out   output of the INN follower
+VBB     in    sink gate, from yarnel_bias
+VDD     in    1.62 V to 1.98 V
+VSS     in    ground
+======  ====  ===========================================================
+
+Layout
+~~~~~~
+
+``layout/yarnel_buf.tcl`` draws the block in Magic with the kit's device
+generators and explicit wires. You build the cell and its picture from the
+project root::
+
+    make build/layout/yarnel_buf.gds
+    $PYTHON_EXE layout/png.py build/layout/yarnel_buf.gds doc/layout_buf.png
+
+.. image:: layout_buf.png
+
+The followers form the upper row and the sinks the lower row. Each row is one
+device of both sides, with A fingers for the P side and B fingers for the N
+side. The follower row has eight W 10 L 1 fingers in the order
+A B B A A B B A, four (W 40) for each side, and the sink row four W 10 L 2
+fingers in the order A B B A, two (W 20) for each side. The contacts between
+unlike fingers carry the common net (VDD for the followers, VSS for the
+sinks), and those between like fingers and at the ends carry OUTP or OUTN, so
+both sides share one diffusion and one centroid. A one-finger dummy of the
+row's size stands at each end, with its gate and contacts tied to VSS.
+
+Three metal2 straps run between the rows to the right edge, OUTN lowest, then
+OUTP, then VDD. The follower drains drop to VDD, the follower sources drop to
+their output, and the sink drains rise to theirs. In the follower row the pads
+of adjacent like fingers are joined. The A gates rise to the INP strap on
+metal1 above the pads, and the B gates meet the INN strap on metal2 over the
+pads. The sink gates are joined on local interconnect below their row, and VBB
+leaves on metal2. INP (metal1), INN and VBB (metal2) are at the left edge,
+OUTP, OUTN and VDD (metal2) at the right edge, and VSS is the metal1 rail along
+the bottom. Substrate taps run under the rail and up both sides.
+
+``signoff run signoff/buf.toml`` gives SIGNOFF PASS. The extracted cell has no
+violation in Magic's full rules or in KLayout's deck, and LVS matches 4 devices
+and 7 ports once the fingers are merged and the dummies dropped. The script
+prints 18.00 x 26.40 um. signoff measures 484 um\ :sup:`2` on the bounding box
+of the GDS, which includes the implant of the side taps, against the budget of
+1 000 um\ :sup:`2` (row buf_area). The extraction adds 38 fF of wiring
+capacitance.
+
+The block testbench (``benches/buf_block.sp``) holds both inputs at VCM, which
+a replica of one unit half makes at I_h and V_R, and makes VBB from a copy of
+the bias block's diode at 1.5 uA. Each output carries 0.5 pF. The testbench
+reads the output common mode at the operating point and the small-signal
+differential gain at 2 MHz. The replica and the diode are kit devices of the
+testbench, and the buffer is the extracted layout. The figures below are from
+that run.
+
+=============================  =======  =======  =======  ===================================
+Figure                         tt       slow     fast     Unit and note
+=============================  =======  =======  =======  ===================================
+Input common mode (VCM)        0.830    0.890    0.780    V
+Output common mode             0.292    0.284    0.302    V, row buf_output_cm, 0.25 to 0.40
+Differential gain at 2 MHz     0.852    0.850    0.852    row buf_gain, at least 0.8
+=============================  =======  =======  =======  ===================================
+
 Input bias resistors
 --------------------
 
-The macro biases INP and INN from VCMI through two res_high_po_0p35 resistors
-of 100 squares (``l=35``). A resistor measures 35.8 kohm at tt and 27 C,
-38.3 kohm at ss with R high and -40 C, and 32.6 kohm at ff with R low and
-85 C (operating point of one resistor at 0.85 V, schematic). With the
-transducer's 1 nF across the pins the two resistors make a high-pass near
-2.2 kHz, three decades below f0, and with 20 pF of cable on each pin a time
-constant of 0.72 us, well inside the start-up time. A larger value would lower
-the high-pass to no purpose and slow the start-up, for example to 18 us for the
-pins alone with 200 kohm.
+The two pin resistors of 36 kohm now lie in the input pin bias block, with its
+VCMI follower and power-up timer (see the notes of the input pin bias).
 
 Operating point
 ---------------

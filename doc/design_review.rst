@@ -8,7 +8,9 @@ that covers it. Severity is serious where a requirement would be missed and
 moderate where a figure could not be read or a budget would be overrun. Rows D1
 to D9 come from the review of the plan, R1 to R4 from its second reading, and
 C1 to C8 from a review of the first transistor-level cut, made by reading its
-netlists, benches and trim code and by running its benches.
+netlists, benches and trim code and by running its benches. Rows S1 to S15 come
+from a review of the signed-off macro with its core extracted, made by rerunning
+its benches and extracting its core again.
 
 .. list-table::
    :header-rows: 1
@@ -204,4 +206,111 @@ netlists, benches and trim code and by running its benches.
        extracted, at tt: f0 code 28 (1.998 MHz against 1.979 and 2.017 MHz at 27
        and 29) and Q code 19 (Q of 8.06 against 8.30 and 7.87).
      - steps bench at tt, which prints f0 at the reset code and its neighbours
-
+   * - S1
+     - serious
+     - Through the tester's 50 ohm and 10 nF per pin the pins' common mode came
+       within 1% only about 3 ms after power-up (3.2 ms at slow), and followed
+       each f0 code change with a time constant of about 0.7 ms, while the
+       procedure measured with no wait.
+     - The input pin bias moved into its own leaf block with a flipped VCMI
+       follower that sources the pins hard, and a power-up timer that closes a
+       switch across each pin resistor for 100 to 300 us. The procedure waits
+       200 us after power-up and 1 ms after each f0 code change.
+     - rows pins_settle (within 1% at most 200 us after a 1 us supply ramp) and
+       code_wait (within 3 mV at most 1 ms after a code step), pins_settle bench
+       with the tester fixture at every corner
+   * - S2
+     - moderate
+     - The start-up row judged how fast each signal settled, not what it
+       settled to, and passed the planted VG5 and VG5Q swap.
+     - The start-up records also judge their final values: the BP and LP common
+       modes against VCM (startup_cm, 40 mV), VCMI against VCM (startup_vcmi,
+       10 mV) and the supply current against the deck's own operating point
+       (startup_supply, 3%). The records run to 501 us and 1.5 ms, past the end
+       of the boost. Rerun at tt with the swap planted (startup bench, every
+       leaf extracted), the records read 11.71 us, 1.40 mV, 0.72 mV and 0%, all
+       met, with the supply current at 158.1 uA against 172.7 uA unswapped.
+       The swap leaves every common mode in place and the records end on the
+       deck's own operating point, so function_tt remains the row that catches
+       it.
+     - startup rows at every corner; the planted fault
+       core_bias_gates_swapped.patch against function_tt
+   * - S3
+     - moderate
+     - The output common mode was about 0.27 V at slow and sf, and nothing
+       stated the input range that the comparator must accept.
+     - The README and datasheet pin tables give the comparator's input range,
+       0.1 to 0.55 V for each output, and a row of the project's own holds the
+       output common mode within it at every corner and at -40 C and 1.62 V.
+     - rows output_cm and output_cm_cold, output_cm bench
+   * - S4 to S6
+     - moderate
+     - The model's f0 agreement, offset and defaults (see the review).
+     - Deferred to the model's next change, which also adds power-down to the
+       model. No limit was eased, and model_f0 keeps its limit.
+     - model_f0 row (unchanged)
+   * - S7
+     - minor
+     - The procedure said that the macro powers up at the reset codes, while the
+       code pins have no pull or reset.
+     - The procedure says that the tester drives the reset codes before the
+       first measurement.
+     - the trim procedure
+   * - S8
+     - minor
+     - design.toml gave the Q DAC exponent beta as 2.0 against 1.69 from the
+       block testbench, and the procedure text quoted an older alpha.
+     - beta is 1.70, the figure that the qdac_beta bench prints at the reset Q
+       code at tt (1.707), and the text gives alpha and beta as the benches
+       print them.
+     - row q_dac_beta (beta within 10% of design.toml's), and a test that
+       design.toml's beta lies inside the row's window
+   * - S9
+     - moderate
+     - The node-capacitance record quoted schematic figures, and the drawn
+       devices alone reach about 300 fF.
+     - The record gives the drawn figures, and node_parasitic carries
+       out_of_reach in the core's configuration with its three attempts.
+     - node_parasitic row of signoff/core.toml (open, printed with its best
+       figure) and signoff/pending
+   * - S10
+     - moderate
+     - INN's pad join lay 0.23 um from the INP track in the unit.
+     - INN runs on metal2 1.08 um clear of INP. In the extracted core this took
+       4 fF off BPP, 2 fF off BPN and 2.5 fF off LP.
+     - core_cap bench of the core's configuration
+   * - S11
+     - moderate
+     - The OUTP strap is 33.5 um of metal1 against 9.4 um for OUTN.
+     - Moving the strap to metal3 raised every node side by 5.5 to 6.7 fF,
+       because it passes under every metal4 trunk of its column, so the strap
+       stays on metal1. Loads in two rows with a shared contact per output are
+       left for the tightened floorplan of the core, with S13.
+     - core_cap bench; open with S13
+   * - S12
+     - minor
+     - The core notes claimed that the crossing cancels on every node, and
+       SBPP and BPP ran 2 um from the array's VSS plates.
+     - The notes say that Gin and GQ are not crossed and give the residue. Two
+       VSS shield tracks lie between the array and the BP sense and node
+       buses.
+     - rows bp_balance and lp_balance of the core's configuration
+   * - S13
+     - moderate
+     - The core is about 29% white space.
+     - Deferred to the assembly of the macro, where the floorplan is set.
+     - the core's area, when the macro is assembled
+   * - S14
+     - minor
+     - The stability notes gave the breaks as 1 ohm, and the ring-down Q
+       assumed f0 = 2 MHz.
+     - The notes give 1 mohm, and the ring-down takes f0 from the measured
+       period (1.994 MHz and Q 14.46 at tt).
+     - stability bench
+   * - S15
+     - minor
+     - The README table and the crossings results carried figures of earlier
+       runs, and the crossings left out the buffer.
+     - Both are regenerated from the runs that they name, with the buffer in
+       place.
+     - the README table against the run's values.csv; doc/crossings_results.rst

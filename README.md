@@ -21,10 +21,13 @@ only.
                | 6-bit DAC,|                            +-------------+
                | servo     |                                  | VG5Q
                +-----------+                                  |
-        VCMI |   | VCM, VG5 (every unit)                      |
-      36 k   |   |                                            |
- INP o--+----+-> [Gin x1] ---+                   +---- [GQ x1] damping
- INN o--+                    v                   v        |
+                     | VCM, VG5 (every unit)                  |
+   yarnel_inbias <---+                                        |
+   (VCMI follower,   |                                        |
+    36 k to each pin,|                                        |
+    power-up timer)  |                                        |
+ INP o--+------------+-> [Gin x1] ---+           +---- [GQ x1] damping
+ INN o--+                            v           v        |
                     BP node, 4 pF per side <------+-------+
                        |        |
                        |        +--> [G1 x8] --> LP node, 4 pF per side
@@ -96,7 +99,11 @@ every untrimmed figure: f0 code 28 and Q code 19 (`spice/yarnel_codes.spice`).
 They are the codes nearest 2.00 MHz and Q = 8 on the macro with its core
 extracted, at typical (steps bench). The start-up figure covers 20 pF from each
 input pin to ground and the transducer's 1 nF across the pins. Through the
-production tester's 10 nF coupling capacitors the pins need about 1.7 ms.
+production tester's 50 ohm and 10 nF coupling capacitors the pins' common mode
+settles within 1% in at most 200 us after power-up, because a power-up timer
+shorts the pin resistors for 100 to 300 us, and within 3 mV of its new value
+in at most 1 ms after a change of the f0 code (rows pins_settle and code_wait).
+The trim procedure waits that long before it measures.
 
 ## Using the project
 
@@ -122,7 +129,7 @@ The datasheet, with the pins, the production trim step by step, the
 electrical characteristics over the corners, the model beside the transistors
 and the long records, is `doc/datasheet.md`.
 
-Other targets: `make layout` draws the unit and the core, `make extract`
+Other targets: `make layout` draws every leaf block, `make extract`
 extracts the core, `make model` compiles the Verilog-A model, `make pictures`
 writes the layout pictures in `doc/`, `make schematic-figure` the unit's
 schematic, and `make compare-netlists` compares the netlists of the drawn leaf
@@ -135,24 +142,38 @@ datasheet from a finished sign-off run.
 
 ## Layout
 
-The core (18 units and 16 MIM units of 1 pF) is drawn by `layout/yarnel_ota.tcl`
-and `layout/yarnel_core.tcl` with the PDK's device generators. Each unit has its
-halves in common centroid with dummies at the row ends, and the MIM units of each
-node are placed so that its two sides share a centroid. The core is clean in
-Magic's full rules and the PDK's KLayout deck, matches its netlist in LVS, and is
-simulated from its extraction with capacitance in every row of the macro. Its
-configuration of kind analog is `signoff/core.toml`; see `doc/core.rst`.
+Every device of the macro lies in one of five drawn leaf blocks, each drawn by
+one Magic script in `layout/` with the PDK's device generators and explicit
+wires. Each block has its own configuration of kind analog in `signoff/`, which
+checks it in Magic's full rules and the PDK's KLayout deck, compares it with its
+schematic in LVS and judges one row on the block alone. Every row of the macro
+is simulated with all five blocks extracted with capacitance. The blocks are not
+yet placed in one cell, so the nets between them keep their estimated wire
+loads (`spice/yarnel.spice`) until the macro is assembled.
+
+| Block | Script | Matching | Size | Notes |
+|---|---|---|---|---|
+| unit (OTA) | yarnel_ota.tcl | halves in common centroid, dummies at the row ends | placed 18 times in the core | doc/ota.rst |
+| core | yarnel_core.tcl | 18 units, MIM units of each node sharing one centroid, VSS shields | 272.4 x 211.0 um, 57476 um2 | doc/core.rst |
+| bias | yarnel_bias.tcl | DAC units with every bit on the array's centroid, constant-gm mirror and R_B interleaved, servo pairs as a cross-quad | 255.5 x 89.8 um, 22956 um2 | doc/bias.rst |
+| Q DAC | yarnel_qdac.tcl | unit sources in common centroid with the diode units spread through the array | 71.4 x 57.2 um, 4097 um2 | doc/bias.rst |
+| buffer | yarnel_buf.tcl | followers and sinks interleaved | 18.0 x 26.4 um, 484 um2 | doc/bias.rst |
+| input pin bias | yarnel_inbias.tcl | VCMI mirror in common centroid, follower beside its replica, pin resistors and switches symmetric about one axis | 146.7 x 92.4 um, 13558 um2 | doc/inbias.rst |
 
 ![core layout](doc/layout_core.png)
+
+| bias | Q DAC | buffer | input pin bias |
+|---|---|---|---|
+| ![bias](doc/layout_bias.png) | ![Q DAC](doc/layout_qdac.png) | ![buffer](doc/layout_buf.png) | ![input pin bias](doc/layout_inbias.png) |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: yarnel_ota and yarnel_buf (placed by the scripts in xschem/draw/), yarnel_bias and yarnel_qdac (typed out by gen_bias.py), and the netlist comparison |
+| xschem/ | leaf cells: yarnel_ota and yarnel_buf (placed by the scripts in xschem/draw/), yarnel_bias and yarnel_qdac (typed out by gen_bias.py), yarnel_inbias (typed out by gen_inbias.py), and the netlist comparison |
 | model/ | Verilog-A model of the trimmed biquad |
 | spice/ | hand-written levels above: yarnel_core, yarnel, the transducer model and the reset codes |
-| layout/ | Magic scripts of the unit and the core, and the layout picture script |
+| layout/ | Magic scripts of the unit, the core, the bias block, the Q DAC, the buffer and the input pin bias, and the layout picture script |
 | benches/ | ngspice decks and command benches, one for each row, the crossings script, and the long records in benches/records/ |
 | yarnel/ | Python package: trim procedure and its constants, measurements, bench helpers, the model's card, twin and fit |
 | signoff/ | the configurations, the locked limits and the pending list |
@@ -160,12 +181,12 @@ configuration of kind analog is `signoff/core.toml`; see `doc/core.rst`.
 | doc/ | datasheet and its generator, block and model notes, trim procedure, long records, design review, design failures, crossings |
 
 The production trim procedure is in `doc/trim_procedure.rst`, the blocks'
-notes in `doc/ota.rst`, `doc/bias.rst` and `doc/core.rst`, the model's in
+notes in `doc/ota.rst`, `doc/bias.rst`, `doc/inbias.rst` and `doc/core.rst`, the model's in
 `doc/model.rst`, the long records in `doc/records.rst`, the reviews in
 `doc/design_review.rst`, the failures met on the way in `doc/failures.rst` and
 the crossings in `doc/crossings.rst`.
 
 The macro's views are the leaf schematics (xschem), the hand-written SPICE
-levels above them, the drawn and extracted core (Magic), and the Verilog-A
-model. The macro has no logic, so it has no RTL view: the trim codes are
+levels above them, the drawn and extracted leaf blocks (Magic), and the
+Verilog-A model. The macro has no logic, so it has no RTL view: the trim codes are
 static pins.
