@@ -32,6 +32,9 @@ xdut inp inn vcmi vcmb vg5b vdd 0 yarnel_inbias
 
 .control
 tran 2u 15m
+* end of the boost: BOOST, which closes the pin switches, falls through half the supply
+let half_supply = vecmax(v(vdd)) / 2
+meas tran boost_end when v(xdut.boost)=half_supply fall=1
 meas tran vr_dc find v(sr) at=8.99m
 meas tran vcm_dc find v(vcm) at=8.99m
 meas tran vcmi_dc find v(vcmi) at=8.99m
@@ -71,5 +74,7 @@ echo vcmi = $&vcmi_dc
 echo pin_offset_mv = $&pin_offset_mv
 echo r_inp_k = $&r_inp_k
 echo r_inn_k = $&r_inn_k
+let boost_end_us = boost_end * 1e6
+echo boost_end_us = $&boost_end_us
 .endc
 .end

@@ -7,6 +7,9 @@ yarnel input pins through the tester fixture, after power-up and after f0 code c
 * Sparse and Gear integration, and every node from zero (uic), as in the start-up deck,
 * for the ramp from zero supply
 .options sparse method=gear
+* 0.1 fF from every node to ground, as in the start-up deck, where it keeps the time
+* steps near zero supply from collapsing with the bias block extracted
+.options cshunt=1e-16
 
 * code changes: reset to 0 at t1, back to reset at t2, reset to 63 at t3
 .param hi={vdd} edge=0.1u t1=400u t2=1600u t3=2800u
@@ -37,7 +40,9 @@ Ve0 e0 0 pwl(0 0 1u {hi})
 
 * The pins' common mode, VCMI, VCM and the code go to pins.txt, which pins_post.py reads.
 .control
-tran 1u 4000u uic
+* Steps of up to 5 us where nothing moves: at tt the figures read 16.48 and 628.21 us
+* against 16.48 and 628.67 us with steps of at most 1 us, in a third of the time.
+tran 1u 4000u 0 5u uic
 let v_pins = (v(inp) + v(inn)) / 2
 let v_cmi = v(xdut.xblocks.vcmi)
 let v_cm = v(xdut.xblocks.vcm)

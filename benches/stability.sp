@@ -109,17 +109,18 @@ alterparam opened = 0
 alterparam f0code = $&f0_reset_code
 alterparam qcode = 0
 reset
-tran 10n 12u 0 10n
+tran 10n 14u 0 10n
 let vout = v(outp) - v(outn)
 meas tran ring_early pp vout from=4u to=6u
-meas tran ring_late pp vout from=10u to=12u
+meas tran ring_late pp vout from=12u to=14u
 if ring_late >= ring_early
   echo "Error: the filter does not ring down at Q code 0"
 end
 
-* take the ringing frequency from twelve periods between the two windows, crossing
-* the late window's mean so that the output offset does not skew the crossings
-meas tran ring_mid avg vout from=10u to=12u
+* take the ringing frequency from twelve periods after 4 us, crossing the late window's
+* mean so that the output offset does not skew the crossings. The record runs to 14 us,
+* so that twelve periods fit down to the 1.4 MHz that the check below allows.
+meas tran ring_mid avg vout from=12u to=14u
 let vring = vout - ring_mid
 meas tran ring_first when vring=0 rise=1 td=4u
 meas tran ring_last when vring=0 rise=13 td=4u
@@ -128,7 +129,7 @@ if ring_f0 < 1.4e6 or ring_f0 > 2.8e6
   echo "Error: the ring-down frequency is outside 1.4 to 2.8 MHz"
 end
 let ring_f0_mhz = ring_f0 / 1e6
-let ring_q = pi * ring_f0 * 6e-6 / ln(ring_early / ring_late)
+let ring_q = pi * ring_f0 * 8e-6 / ln(ring_early / ring_late)
 echo "ring_f0_mhz = $&ring_f0_mhz"
 echo "ring_q = $&ring_q"
 

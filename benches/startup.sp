@@ -13,6 +13,11 @@ yarnel start-up from a 1 us and a 1 ms supply ramp
 * faster than the settling judged here; the loops themselves are judged by stability.sp
 * with trapezoidal integration.
 .options sparse method=gear
+* 0.1 fF from every node to ground. With the bias block extracted, the 1 ms ramp at fast took
+* time steps of 0.25 ns and 37 iterations each near zero supply, and had not reached 50 us
+* after 16 minutes; with this capacitance the first 200 ns take 12 time steps. It is far
+* below any node capacitance of the macro (the smallest extracted nets carry femtofarads).
+.options cshunt=1e-16
 
 .param f0code={f0_reset} qcode={q_reset} rise=1u
 

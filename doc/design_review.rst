@@ -214,7 +214,7 @@ its benches and extracting its core again.
        procedure measured with no wait.
      - The input pin bias moved into its own leaf block with a flipped VCMI
        follower that sources the pins hard, and a power-up timer that closes a
-       switch across each pin resistor for 100 to 300 us. The procedure waits
+       switch across each pin resistor for its first 128 to 136 us. The procedure waits
        200 us after power-up and 1 ms after each f0 code change.
      - rows pins_settle (within 1% at most 200 us after a 1 us supply ramp) and
        code_wait (within 3 mV at most 1 ms after a code step), pins_settle bench

@@ -46,6 +46,14 @@ LABELS = {
     "model_f0": "Model f0 against transistors",
     "loop_stability": "Least phase margin",
     "startup": "Start-up time",
+    "startup_cm": "BP and LP common modes after start-up, against VCM",
+    "startup_vcmi": "VCMI after start-up, against VCM",
+    "startup_supply": "Supply current after start-up, against the operating point",
+    "q_dac_beta": "Q DAC exponent β at the reset Q code",
+    "output_cm": "Output common mode",
+    "output_cm_cold": "Output common mode at -40 °C and 1.62 V",
+    "pins_settle": "Pins' common mode within 1% after power-up, tester fixture",
+    "code_wait": "Pins' common mode within 3 mV after an f0 code change, tester fixture",
     "f0_step": "Largest f0 step",
     "q_step": "Largest Q step",
     "reach_top": "f0 at f0 code 63",
@@ -569,18 +577,26 @@ def record_failures(record, name):
 
 def read_core_report(path, gds):
     """Area, width and height of the drawn core, and its layout checks, from the core run."""
+    return read_block_report(path, gds, "yarnel_core", required=("drc", "lvs", "pex", "faults"))
+
+
+def read_block_report(path, gds, cell, required=("drc", "lvs", "pex")):
+    """Area, width and height of one drawn block, and its layout checks, from that block's run.
+
+    A check outside required is kept when the run made it (a planted fault, say) and left out when the
+    report gives it no item."""
     try:
         report = json.loads(read_text(path))
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from None
     figures = report.get("figures", {})
-    area = figures.get("yarnel_core.area_um2")
+    area = figures.get(f"{cell}.area_um2")
     if not isinstance(area, (int, float)) or area <= 0:
-        raise DatasheetError(f"{path} has no yarnel_core.area_um2")
-    width = figures.get("yarnel_core.width_um")
-    height = figures.get("yarnel_core.height_um")
+        raise DatasheetError(f"{path} has no {cell}.area_um2")
+    width = figures.get(f"{cell}.width_um")
+    height = figures.get(f"{cell}.height_um")
 
-    # signoff's report gives the area alone, so the size comes from the drawn core's bounding box
+    # signoff's report gives the area alone, so the size comes from the drawn block's bounding box
     if width is None or height is None:
         width, height = layout_size(gds)
         if not math.isclose(width * height, area, rel_tol=1e-4):
@@ -590,7 +606,9 @@ def read_core_report(path, gds):
     for name in ("drc", "lvs", "pex", "faults"):
         check = report.get("checks", {}).get(name)
         if not check or not check.get("items"):
-            raise DatasheetError(f"{path} has no {name} check")
+            if name in required:
+                raise DatasheetError(f"{path} has no {name} check")
+            continue
         checks[name] = (check["status"], "; ".join(item["text"] for item in check["items"]))
     return {"area": float(area), "width": float(width), "height": float(height), "checks": checks,
             "verdict": report.get("verdict"), "inputs": report.get("inputs", {})}
@@ -971,6 +989,24 @@ class Paths:
     pending: Path = ROOT / "signoff" / "pending"
     layout_picture: Path = HERE / "layout_core.png"
     schematic_picture: Path = HERE / "unit_schematic.png"
+    blocks: tuple = ()
+
+
+@dataclasses.dataclass(frozen=True)
+class Block:
+    """A drawn leaf block beside the core, with its own sign-off run."""
+    label: str
+    cell: str
+    report: Path
+    gds: Path
+    picture: Path
+
+
+# the drawn leaf blocks beside the core: name in the datasheet, cell, configuration and picture
+BLOCKS = (("Bias block", "yarnel_bias", "bias", "layout_bias.png"),
+          ("Q DAC", "yarnel_qdac", "qdac", "layout_qdac.png"),
+          ("Output buffer", "yarnel_buf", "buf", "layout_buf.png"),
+          ("Input pin bias", "yarnel_inbias", "inbias", "layout_inbias.png"))
 
 
 def gather(paths, run, without=(), startup_run=None, trials=4000):
@@ -1004,9 +1040,13 @@ def gather(paths, run, without=(), startup_run=None, trials=4000):
     model = None if "model" in without else read_model(paths.model, names)
     records = None if "records" in without else read_records(paths.records)
     layout = read_core_report(paths.core_report, paths.gds)
+    blocks = []
+    for block in paths.blocks:
+        print(f"reading {block.report}")
+        blocks.append((block, read_block_report(block.report, block.gds, block.cell)))
 
     # figures that the project keeps
-    for picture in (paths.layout_picture, paths.schematic_picture):
+    for picture in (paths.layout_picture, paths.schematic_picture, *(block.picture for block in paths.blocks)):
         if not picture.is_file():
             raise DatasheetError(f"the picture {picture} is missing")
     design, design_benches = design_sources()
@@ -1016,8 +1056,17 @@ def gather(paths, run, without=(), startup_run=None, trials=4000):
                 responses=responses, startup=startup, power=power, model=model, records=records, layout=layout,
                 readme=readme_parts(paths.readme), pending=pending_reasons(paths.pending), design=design,
                 design_benches=design_benches, accuracy=reading_accuracy_db(settings, trials),
-                layout_origin=picture_origin(paths.layout_picture),
+                layout_origin=picture_origin(paths.layout_picture), blocks=blocks,
+                block_origins=[picture_origin(block.picture) for block in paths.blocks],
                 schematic_origin=picture_origin(paths.schematic_picture), paths=paths)
+
+
+def netlist_words(config):
+    """The macro's netlist in words: which leaf blocks are extracted and which come from schematics."""
+    drawn = join_words(config.drawn)
+    if not config.schematic:
+        return f"macro with every leaf block ({drawn}) extracted"
+    return f"macro with {drawn} extracted and {join_words(config.schematic)} from schematics"
 
 
 def row_of(rows, name):
@@ -1223,6 +1272,18 @@ def render(data, figures):
         f"DAC, {figure(power['i_core_ua'], 4)} uA to the core and {figure(power['i_buf_ua'], 3)} uA to the "
         f"output buffer. The input pins then sit at VCMI = {figure(typical['v_cmi'][-1], 3)} V and the outputs "
         f"at {figure(typical['v_out'][-1], 3)} V common mode.\n")
+    pin_rows = {item.row.name: item for item in data["macro_rows"] if item.row.name in ("pins_settle", "code_wait")}
+    if pin_rows:
+        if len(pin_rows) != 2 or any(item.worst is None for item in pin_rows.values()):
+            raise DatasheetError("the rows pins_settle and code_wait must both be measured")
+        settle, wait = pin_rows["pins_settle"], pin_rows["code_wait"]
+        add(f"Through coupling capacitors the pins' common mode settles more slowly than the macro. With the "
+            f"production tester's 50 ohm and 10 nF on each pin it comes within 1% of its final value "
+            f"{figure(settle.worst.value, 3)} us after a 1 us supply ramp at worst ({settle.worst.corner}), "
+            f"because a power-up timer shorts the pin resistors while the pins charge. After a change of the "
+            f"f0 code it comes within 3 mV of its new value in {figure(wait.worst.value, 3)} us at worst "
+            f"({wait.worst.corner}). The trim procedure therefore waits {number(settle.row.high)} us after "
+            f"power-up and {number(wait.row.high)} us after each change of the f0 code before it measures.\n")
     design = data["design"]
     benches = data["design_benches"]
     add(f"The f0 code (F0_5 .. F0_0) scales the current of every transconductor together, so it moves f0 and "
@@ -1248,7 +1309,7 @@ def render(data, figures):
     add("The Q columns are at the reset f0 code. The steps bench takes f0 and Q of each code from the "
         "transconductance of a unit block through the macro's own f0 and Q at a few codes, so these columns "
         "are laws fitted to the macro rather than one macro run per code.\n")
-    macro_netlist = f"macro with {drawn} extracted and {schematic} from schematics"
+    macro_netlist = netlist_words(yarnel)
     add(f"![response at the reset codes]({figures['response'].name})\n")
     add(f"*Response at the reset codes at each corner: {macro_netlist}, steps bench, run {short}.*\n")
     add(f"![f0 against f0 code]({figures['f0'].name})\n")
@@ -1343,9 +1404,14 @@ def render(data, figures):
 
     # electrical characteristics
     add("## Electrical characteristics\n")
-    add(f"The sign-off run simulates every row of the macro with {drawn} drawn and extracted with capacitance, "
-        f"and {schematic} from their schematics. The table that signoff prints calls these rows \"met on the "
-        "schematic\" because those blocks have no layout. The corners are:\n")
+    if yarnel.schematic:
+        add(f"The sign-off run simulates every row of the macro with {drawn} drawn and extracted with "
+            f"capacitance, and {schematic} from their schematics. The table that signoff prints calls these rows "
+            "\"met on the schematic\" because those blocks have no layout. The corners are:\n")
+    else:
+        add(f"The sign-off run simulates every row of the macro with every leaf block ({drawn}) drawn and "
+            "extracted with capacitance. The blocks are not yet placed in one cell, so the nets between them "
+            "carry estimated wire loads. The corners are:\n")
     add(table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"],
               [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} °C",
                 corner.get("res", "typical")] for corner in yarnel.corners]) + "\n")
@@ -1353,8 +1419,11 @@ def render(data, figures):
         "worst figure at that corner, the one nearest its limit, with its supply and temperature where the row "
         "has several.\n")
 
+    short_netlist = "leaf blocks extracted" if not yarnel.schematic else "core extracted"
+
     def macro_netlist_of(row):
-        return "model, and macro with core extracted" if row.figure.startswith("model.") else "macro, core extracted"
+        return f"model, and macro with {short_netlist}" if row.figure.startswith("model.") else \
+            f"macro, {short_netlist}"
 
     add(characteristics_table(data["macro_rows"], names, macro_netlist_of) + "\n")
     add("The core's own configuration holds the drawn core alone, extracted with capacitance:\n")
@@ -1391,14 +1460,33 @@ def render(data, figures):
     add("## Layout and schematic\n")
     layout = data["layout"]
     checks = layout["checks"]
+    blocks = data["blocks"]
     add(f"The core (the 18 transconductor units and the MIM units of both integrators) is drawn. It measures "
         f"{figure(layout['width'])} × {figure(layout['height'])} um, {figure(layout['area'], 5)} um², as the "
-        f"bounding box of its layout. The bias block, Q DAC and output buffer have no layout. The core run's "
-        "layout checks give:\n")
+        "bounding box of its layout. The core run's layout checks give:\n")
     add(table(["Check", "Result", "signoff's words"],
               [[name, status, words] for name, (status, words) in checks.items()]) + "\n")
+    if blocks:
+        total = layout["area"] + sum(report["area"] for _, report in blocks)
+        add(f"The other leaf blocks are drawn as well, each checked in its own sign-off run of the same commit. "
+            "Each size is the bounding box of the block's layout:\n")
+        rows = [["Core", "yarnel_core", f"{figure(layout['width'])} × {figure(layout['height'])}",
+                 figure(layout["area"], 5), layout["verdict"] or "none",
+                 *(layout["checks"].get(name, ("not run", ""))[1] or "not run" for name in ("drc", "lvs"))]]
+        for block, report in blocks:
+            rows.append([block.label, block.cell, f"{figure(report['width'])} × {figure(report['height'])}",
+                         figure(report["area"], 5), report["verdict"] or "none",
+                         *(report["checks"].get(name, ("not run", ""))[1] or "not run" for name in ("drc", "lvs"))])
+        add(table(["Block", "Cell", "Size (um)", "Area (um²)", "Verdict of its run", "DRC", "LVS"], rows) + "\n")
+        add(f"The drawn blocks take {figure(total, 5)} um² together. They are not yet placed in one cell, so "
+            "the macro's rows carry estimated wire loads on the nets between blocks.\n")
+    else:
+        add("The other leaf blocks have no layout.\n")
     add(f"![core layout]({data['paths'].layout_picture.name})\n")
     add(f"*The core as drawn (layout, `make pictures`, {data['layout_origin']}).*\n")
+    for (block, _), origin in zip(blocks, data["block_origins"]):
+        add(f"![{block.label} layout]({block.picture.name})\n")
+        add(f"*{block.label} as drawn (layout, `make pictures`, {origin}).*\n")
     add(f"![unit schematic]({data['paths'].schematic_picture.name})\n")
     add(f"*The transconductor unit yarnel_ota (schematic, `make schematic-figure`, {data['schematic_origin']}).*\n")
 
@@ -1425,7 +1513,7 @@ def build(paths, run, output, without=(), startup_run=None, trials=4000):
     folder = Path(output).parent
     figures = {key: folder / f"datasheet_{key}.png" for key in ("response", "f0", "q", "startup", "hd3")}
     short = run.commit[:7]
-    macro = "core extracted, other blocks schematic"
+    macro = "core extracted, other blocks schematic" if data["yarnel"].schematic else "leaf blocks extracted"
     footer = f"sign-off run {short}, {run.date}; {macro}"
     plot_response(data["responses"], figures["response"], footer)
     f0_row = row_of(data["macro_rows"], "f0_trimmed").row
@@ -1461,6 +1549,8 @@ def main(argv=None):
     sheet.add_argument("--core-report", type=Path, default=build_root / "core" / "report.json")
     sheet.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "yarnel_core.gds",
                        help="the run's core layout, read for its width and height")
+    sheet.add_argument("--signoff-root", type=Path, default=build_root,
+                       help="folder of the run's configurations, whose bias, qdac, buf and inbias reports are read")
     sheet.add_argument("--model", type=Path, help="model bench folder (default: SPEC/model)")
     sheet.add_argument("--records", type=Path, default=HERE / "records")
     sheet.add_argument("--startup", type=Path, help="start-up bench folder (default: SPEC/startup)")
@@ -1482,9 +1572,12 @@ def main(argv=None):
             raise DatasheetError("--startup needs --startup-run to name its run")
         if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", arguments.date):
             raise DatasheetError(f"--date {arguments.date} is not YYYY-MM-DD")
+        blocks = tuple(Block(label, cell, arguments.signoff_root / config / "report.json",
+                             arguments.gds.parent / f"{cell}.gds", HERE / picture)
+                       for label, cell, config, picture in BLOCKS)
         paths = Paths(arguments.yarnel_spec, arguments.core_spec, arguments.core_report, arguments.gds,
                       arguments.startup or arguments.yarnel_spec / "startup",
-                      arguments.model or arguments.yarnel_spec / "model", arguments.records)
+                      arguments.model or arguments.yarnel_spec / "model", arguments.records, blocks=blocks)
         commit = verify_commit(arguments.commit, read_core_report(paths.core_report, paths.gds)["inputs"])
         build(paths, Run(commit, arguments.date, arguments.command), arguments.output, arguments.without,
               arguments.startup_run)

@@ -1,5 +1,6 @@
 """Datasheet generator on a cut-down sign-off run"""
 
+import dataclasses
 import hashlib
 import importlib.util
 import json
@@ -101,6 +102,40 @@ def test_the_cut_down_run_gives_its_numbers(tmp_path):
         with Image.open(path) as picture:
             assert picture.size == (600, 400), key
     print("rows, benches, model, records and plots as expected")
+
+
+def block_report(path, area, width, height, lvs=True):
+    """A report of one drawn block beside the core, in the shape of signoff's report.json."""
+    report = json.loads((CASE / "report.json").read_text())
+    report["figures"] = {"yarnel_buf.area_um2": area, "yarnel_buf.width_um": width, "yarnel_buf.height_um": height}
+    report["verdict"] = "PASS"
+    report["checks"]["faults"] = {"status": "n/a", "items": []}
+    if not lvs:
+        del report["checks"]["lvs"]
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_a_drawn_block_beside_the_core_has_its_row_and_picture(tmp_path):
+    run = copy_case(tmp_path)
+    block = sheet.Block("Output buffer", "yarnel_buf", block_report(run / "buf.json", 484.08, 18.25, 26.525),
+                        run / "none.gds", ROOT / "doc" / "layout_buf.png")
+    paths = dataclasses.replace(paths_of(run), blocks=(block,))
+    output = tmp_path / "out" / "datasheet.md"
+    output.parent.mkdir()
+    text = sheet.build(paths, RUN, output, trials=TRIALS)
+    row = table_row(text, "Output buffer")
+    assert row[:5] == ["Output buffer", "yarnel_buf", "18.25 × 26.52", "484.08", "PASS"]
+    assert row[6] == table_row(text, "lvs")[2]
+    # the core's 56168.88 um2 and the buffer's 484.08 um2
+    assert "The drawn blocks take 56653 um² together." in text
+    assert "![Output buffer layout](layout_buf.png)" in text
+
+    # a block report without its area or its LVS is refused
+    for (area, lvs), message in (((0, True), "no yarnel_buf.area_um2"), ((484.08, False), "no lvs check")):
+        block_report(run / "buf.json", area, 18.25, 26.525, lvs=lvs)
+        with pytest.raises(sheet.DatasheetError, match=message):
+            sheet.build(paths, RUN, output, trials=TRIALS)
 
 
 def test_a_run_without_model_bench_says_so(tmp_path):

@@ -101,7 +101,8 @@ extracted, at typical (steps bench). The start-up figure covers 20 pF from each
 input pin to ground and the transducer's 1 nF across the pins. Through the
 production tester's 50 ohm and 10 nF coupling capacitors the pins' common mode
 settles within 1% in at most 200 us after power-up, because a power-up timer
-shorts the pin resistors for 100 to 300 us, and within 3 mV of its new value
+shorts the pin resistors for its first 128 to 136 us (input pin bias
+testbench, extracted), and within 3 mV of its new value
 in at most 1 ms after a change of the f0 code (rows pins_settle and code_wait).
 The trim procedure waits that long before it measures.
 
