@@ -7,9 +7,6 @@ yarnel input pins through the tester fixture, after power-up and after f0 code c
 * Sparse and Gear integration, and every node from zero (uic), as in the start-up deck,
 * for the ramp from zero supply
 .options sparse method=gear
-* 0.1 fF from every node to ground, as in the start-up deck, where it keeps the time
-* steps near zero supply from collapsing with the bias block extracted
-.options cshunt=1e-16
 
 * code changes: reset to 0 at t1, back to reset at t2, reset to 63 at t3
 .param hi={vdd} edge=0.1u t1=400u t2=1600u t3=2800u

@@ -491,3 +491,21 @@ Operating points of the DAC benches
    gmin stepping. With a factor of 10 in those two decks the sample took 72 s
    and printed the same figures.
 
+
+Start-up record stalled at fast
+   With the bias block extracted, the start-up deck's 1 ms supply ramp at fast
+   had not finished after signoff's 30 minutes. Near zero supply ngspice took
+   time steps of about 0.25 ns with 37 iterations each: the first 200 ns
+   needed 803 steps and 30429 iterations, against 12 steps and 40 iterations
+   with the bias block from its schematic and 32 steps with the extracted
+   bias block stripped of its wiring capacitance. The deck now puts 0.1 fF
+   from every node to ground (``.options cshunt``), with which the first
+   200 ns take 12 steps, the whole record at fast ran in about 5 minutes,
+   and the tt figures moved by 0.1 us at most.
+
+Ring-down too short at slow
+   With every block extracted the filter rings at 1.49 MHz at slow, Q code 0,
+   and the stability deck's record of 12 us held only eleven periods after
+   4 us, so the measure of the thirteenth crossing found nothing and
+   loop_stability had no value at slow. The record now runs to 14 us, where
+   twelve periods fit down to the deck's own floor of 1.4 MHz.
