@@ -113,7 +113,7 @@ main: netlists extract
 	$(PYTHON) benches/main.py
 
 # block benches at the crossings of the ranges, once, outside CI
-crossings: netlists lvs-netlists layout
+crossings: netlists lvs-netlists layout model
 	$(PYTHON) benches/crossings.py
 
 # long records on the model, outside CI; MODEL_RUNS holds the model bench's tt, slow and fast
