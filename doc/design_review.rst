@@ -305,7 +305,9 @@ its benches and extracting its core again.
      - The stability notes gave the breaks as 1 ohm, and the ring-down Q
        assumed f0 = 2 MHz.
      - The notes give 1 mohm, and the ring-down takes f0 from the measured
-       period (1.994 MHz and Q 14.46 at tt).
+       period over twelve periods of a 14 us record (1.970 MHz and Q 14.75
+       at tt, 1.487 MHz and Q 16.25 at slow, every leaf extracted, CI run of
+       commit 1af19a5).
      - stability bench
    * - S15
      - minor

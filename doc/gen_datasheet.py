@@ -687,8 +687,10 @@ def design_sources(path=DESIGN_FILE):
     design = read_toml(path)
     sources = {}
     for key in ("n0", "alpha", "n0q", "beta", "a_vo"):
-        match = re.search(rf"#([^\n]*)\n{key} = ", text)
-        bench = re.search(r"\(([^)]*\.(?:sp|py))\)", match.group(1)) if match else None
+        # the comment lines just above the key, which may run over several lines
+        match = re.search(rf"((?:^#[^\n]*\n)+){key} = ", text, re.M)
+        comment = " ".join(line.lstrip("# ") for line in match.group(1).splitlines()) if match else ""
+        bench = re.search(r"\(([^)]*?\.(?:sp|py))\b", comment)
         sources[key] = bench.group(1) if bench else None
     return design, sources
 
@@ -746,6 +748,8 @@ def limit_text(row):
 
 def join_words(items):
     items = [str(item) for item in items]
+    if not items:
+        return ""
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
@@ -1268,7 +1272,7 @@ def render(data, figures):
         f"voltage. From a fast or a slow supply ramp its bias currents and output common mode settle within "
         f"1% in {figure(startup_row.worst.value, 3)} us at worst ({startup_row.worst.corner}). At typical the "
         f"macro draws {figure(power['i_total_ua'])} uA ({figure(power['power_uw'], 3)} uW), of which "
-        f"{figure(power['i_bias_ua'], 3)} uA go to the bias block, {figure(power['i_qdac_ua'], 3)} uA to the Q "
+        f"{figure(power['i_bias_ua'], 3)} uA go to the bias block and the input pin bias, {figure(power['i_qdac_ua'], 3)} uA to the Q "
         f"DAC, {figure(power['i_core_ua'], 4)} uA to the core and {figure(power['i_buf_ua'], 3)} uA to the "
         f"output buffer. The input pins then sit at VCMI = {figure(typical['v_cmi'][-1], 3)} V and the outputs "
         f"at {figure(typical['v_out'][-1], 3)} V common mode.\n")

@@ -428,3 +428,15 @@ def test_the_schematic_picture_is_drawn(tmp_path):
 def test_the_command_refuses_bad_arguments(arguments, message, capsys):
     assert sheet.main(arguments) == 1
     assert message in capsys.readouterr().err
+
+
+def test_design_sources_read_a_comment_over_two_lines(tmp_path):
+    design = tmp_path / "design.toml"
+    design.write_text("[q_dac]\n# d ln gQ / d ln I_Q across the reset code (beta_reset of\n"
+                      "# benches/qdac_beta.sp, 1.707 at tt)\nbeta = 1.70\n"
+                      "[unit]\n# DC gain (benches/ota_block.sp)\na_vo = 115\n")
+    values, sources = sheet.design_sources(design)
+    assert values["q_dac"]["beta"] == 1.70
+    assert sources["beta"] == "beta_reset of benches/qdac_beta.sp"
+    assert sources["a_vo"] == "benches/ota_block.sp"
+    assert sources["alpha"] is None

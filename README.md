@@ -39,47 +39,71 @@ only.
 
 ## Results
 
-From the clean-clone CI run of commit 8114ee1 on 2026-12-24 (`bash .ci/run`,
-empty HOME, 1297 s on 8 cores), whose macro configuration ends SIGNOFF PASS.
-The datasheet (`doc/datasheet.md`) is generated from the same run. Every row of the macro is simulated with the
-core drawn and extracted with capacitance (Magic), and the bias block, Q DAC
-and output buffer from their schematics; signoff prints such rows as "met on
-the schematic" because those three blocks have no layout. The worst figure is
-the worst over the corners that the row names (tt; slow = ss at -40 C and
-1.62 V with R and C high; fast = ff at 85 C and 1.98 V with R and C low;
-unless the row gives its own point).
+From the clean-clone CI run of commit 1af19a5 on 2026-12-25 (`bash .ci/run`,
+empty HOME, 2668 s on 8 cores, 246.9 CPU-minutes of user and system time,
+pytest 459 passed), whose macro configuration ends SIGNOFF OPEN: every row is
+met except startup_vcmi, which is on the pending list. While it ran, two
+further cores ran the crossings (`make crossings`), so its wall time is longer
+than CI alone would take. The datasheet (`doc/datasheet.md`) is generated from
+the same run. Every row of the macro is simulated with all five leaf blocks
+(core, bias block, Q DAC, output buffer and input pin bias) drawn and
+extracted with capacitance (Magic); the nets between blocks carry estimated
+wire loads until the macro is assembled. The worst figure is the worst over
+the corners that the row names (tt; slow = ss at -40 C and 1.62 V with R and C
+high; fast = ff at 85 C and 1.98 V with R and C low; unless the row gives its
+own point).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_tt: 2 MHz burst above 1 and 4 MHz, reset codes | at least 18 dB | 21.63 dB | tt | extracted core |
-| function: the same after trim | at least 12 dB | 19.70 dB | slow | extracted core |
-| f0_trimmed | 1.96 to 2.04 MHz | 1.9868 MHz | slow, 27 C, 1.8 V | extracted core |
-| q_trimmed | 7.2 to 8.8 | 8.145 (least 7.968) | slow, 27 C, 1.8 V | extracted core |
-| f0_drift with the trim codes held | at most 10% | 5.34% | fast, -40 C, 1.62 V | extracted core |
-| f0_drift_stretch | at most 5% | 5.34%, missed (stretch) | fast, -40 C, 1.62 V | extracted core |
-| offset, \|mean\| + 3 sigma of 30 seeds | within 30 mV | -11.37 mV | slow | extracted core |
-| hd3 at 200 mVpp | at most -35 dBc | -63.07 dBc | fast | extracted core |
-| hd3_stretch | at most -42 dBc | -63.07 dBc | fast | extracted core |
-| power | at most 500 uW | 309 uW | tt | extracted core |
-| model_f0, Verilog-A model against the transistors | at most 2% | 0.334% | slow | model and extracted core |
-| loop_stability | at least 45 deg | 54.4 deg | fast | extracted core |
-| startup | at most 20 us | 11.36 us | fast | extracted core |
-| f0_step | at most 1.5% | 1.445% | slow | extracted core |
-| q_step | at most 5% | 4.447% | slow | extracted core |
-| reach_top, f0 code 63, 3 sigma of 30 seeds | at least 1.96 MHz | 2.035 MHz | slow, 27 C, 1.8 V | extracted core |
-| reach_bottom, f0 code 0, 3 sigma of 30 seeds | at most 2.04 MHz | 1.997 MHz | fast, 27 C, 1.8 V | extracted core |
-| f0_step_mismatch_slow | at most 1.5% | 1.407% | slow, 27 C, 1.8 V | extracted core |
-| f0_step_mismatch_fast | at most 1.5% | 1.370% | fast, 27 C, 1.8 V | extracted core |
-| q_step_mismatch_slow | at most 5% | 4.053% | slow, 27 C, 1.8 V | extracted core |
-| q_step_mismatch_fast | at most 5% | 4.709% | fast, 27 C, 1.8 V | extracted core |
+| function_tt: 2 MHz burst above 1 and 4 MHz, reset codes | at least 18 dB | 21.24 dB | tt | leaf blocks extracted |
+| function: the same after trim | at least 12 dB | 19.78 dB | slow | leaf blocks extracted |
+| f0_trimmed | 1.96 to 2.04 MHz | 1.9921 MHz | tt, 27 C, 1.8 V | leaf blocks extracted |
+| q_trimmed | 7.2 to 8.8 | 8.138 (least 7.965) | slow, 27 C, 1.8 V | leaf blocks extracted |
+| f0_drift with the trim codes held | at most 10% | 5.57% | fast, -40 C, 1.62 V | leaf blocks extracted |
+| f0_drift_stretch | at most 5% | 5.57%, missed (stretch) | fast, -40 C, 1.62 V | leaf blocks extracted |
+| offset, \|mean\| + 3 sigma of 30 seeds | within 30 mV | 11.45 mV | slow | leaf blocks extracted |
+| hd3 at 200 mVpp | at most -35 dBc | -63.08 dBc | fast | leaf blocks extracted |
+| hd3_stretch | at most -42 dBc | -63.08 dBc | fast | leaf blocks extracted |
+| power | at most 500 uW | 311.0 uW | tt | leaf blocks extracted |
+| model_f0, Verilog-A model against the transistors | at most 2% | 0.411% | slow | model and leaf blocks extracted |
+| loop_stability | at least 45 deg | 55.4 deg | fast | leaf blocks extracted |
+| startup | at most 20 us | 18.46 us | slow | leaf blocks extracted |
+| f0_step | at most 1.5% | 1.444% | slow | leaf blocks extracted |
+| q_step | at most 5% | 4.453% | slow | leaf blocks extracted |
+| startup_cm, BP and LP common modes against VCM after start-up | at most 40 mV | 11.12 mV | fast | leaf blocks extracted |
+| startup_vcmi, VCMI against VCM after start-up | at most 10 mV | 11.22 mV, missed (pending) | slow | leaf blocks extracted |
+| startup_supply, supply current against the operating point | at most 3% | 0.0004% | fast | leaf blocks extracted |
+| q_dac_beta | 1.53 to 1.87 | 1.713 | tt | Q DAC and bias block extracted |
+| output_cm | 0.25 to 0.45 V | 0.2755 V | slow | leaf blocks extracted |
+| output_cm_cold, at -40 C and 1.62 V | 0.25 to 0.45 V | 0.2755 V | slow, -40 C, 1.62 V | leaf blocks extracted |
+| reach_top, f0 code 63, 3 sigma of 30 seeds | at least 1.96 MHz | 2.003 MHz | slow, 27 C, 1.8 V | leaf blocks extracted |
+| reach_bottom, f0 code 0, 3 sigma of 30 seeds | at most 2.04 MHz | 1.974 MHz | fast, 27 C, 1.8 V | leaf blocks extracted |
+| f0_step_mismatch_slow | at most 1.5% | 1.411% | slow, 27 C, 1.8 V | leaf blocks extracted |
+| f0_step_mismatch_fast | at most 1.5% | 1.372% | fast, 27 C, 1.8 V | leaf blocks extracted |
+| q_step_mismatch_slow | at most 5% | 4.008% | slow, 27 C, 1.8 V | leaf blocks extracted |
+| q_step_mismatch_fast | at most 5% | 4.637% | fast, 27 C, 1.8 V | leaf blocks extracted |
+| pins_settle, through the tester's 10 nF after a 1 us ramp | at most 200 us | 64.55 us | slow | leaf blocks extracted |
+| code_wait, within 3 mV after an f0 code step | at most 1000 us | 631.5 us | fast | leaf blocks extracted |
 
-The core's own configuration (`signoff/core.toml`) in the same run: DRC clean in
-Magic and in the kit's KLayout deck, LVS match, the planted layout fault caught,
-core area 56169 um2 (272.4 x 206.2 um), BP and LP balance within 5.2 fF (at most
-10 fF), and node capacitance 570 fF at worst against the plan's 300 fF, which
-is open (see `signoff/pending`). The run's configurations took 34 s (core) and
-1232 s (macro); the whole run used about 147 CPU-minutes (user and system
-time of `.ci/run`), above the plan's 120.
+Each leaf block's own configuration in the same run: DRC clean in Magic and in
+the kit's KLayout deck and an LVS match for all five. The core reads BP and LP
+balance within 8.05 fF (at most 10 fF) and node capacitance 573.3 fF at worst
+against the plan's 300 fF, which is out of reach with this unit and pending;
+its planted layout fault is caught. The bias block reads VCM 0.852 to 0.863 V
+(0.8 to 0.9 V), the Q DAC a current ratio of 1.9387 to 1.9390 (1.9 to 1.98)
+with its planted layout fault caught, the buffer a gain of at least 0.850
+(at least 0.8) and an output common mode of 0.284 to 0.302 V, and the input
+pin bias its pins 15.9 mV from VCM at worst (within 30 mV) and the end of its
+boost at 127.9 to 135.9 us (at most 190 us). Each block is inside its area row
+(sizes in the Layout section). The configurations took 10 s (bias), 4 s
+(buffer), 31 s (core), 8 s (input pin bias), 9 s (Q DAC) and 2562 s (macro).
+
+CI is meant to stay within 30 minutes on 8 cores and 120 CPU-minutes, and it
+does not: this run used 246.9 CPU-minutes. With every leaf block extracted a
+macro operating point takes about 11 s and a netlist setup about 8 s, and the
+longest benches are the two DAC mismatch benches (about 99 minutes of
+single-thread runs together), offset (37), drift (31), hd3 (25), start-up
+(21) and steps (21). The item is on the pending list.
 
 Rows that are not met are listed with their best figure and reason in
 `signoff/pending`, which CI prints.
@@ -152,13 +176,13 @@ is simulated with all five blocks extracted with capacitance. The blocks are not
 yet placed in one cell, so the nets between them keep their estimated wire
 loads (`spice/yarnel.spice`) until the macro is assembled.
 
-| Block | Script | Matching | Size | Notes |
+| Block | Script | Matching | Size (bounding box of the GDS, CI run of 1af19a5) | Notes |
 |---|---|---|---|---|
 | unit (OTA) | yarnel_ota.tcl | halves in common centroid, dummies at the row ends | placed 18 times in the core | doc/ota.rst |
 | core | yarnel_core.tcl | 18 units, MIM units of each node sharing one centroid, VSS shields | 272.4 x 211.0 um, 57476 um2 | doc/core.rst |
-| bias | yarnel_bias.tcl | DAC units with every bit on the array's centroid, constant-gm mirror and R_B interleaved, servo pairs as a cross-quad | 255.5 x 89.8 um, 22956 um2 | doc/bias.rst |
-| Q DAC | yarnel_qdac.tcl | unit sources in common centroid with the diode units spread through the array | 71.4 x 57.2 um, 4097 um2 | doc/bias.rst |
-| buffer | yarnel_buf.tcl | followers and sinks interleaved | 18.0 x 26.4 um, 484 um2 | doc/bias.rst |
+| bias | yarnel_bias.tcl | DAC units with every bit on the array's centroid, constant-gm mirror and R_B interleaved, servo pairs as a cross-quad | 255.7 x 89.8 um, 22956 um2 | doc/bias.rst |
+| Q DAC | yarnel_qdac.tcl | unit sources in common centroid with the diode units spread through the array | 71.7 x 57.2 um, 4097 um2 | doc/bias.rst |
+| buffer | yarnel_buf.tcl | followers and sinks interleaved | 18.3 x 26.5 um, 484 um2 | doc/bias.rst |
 | input pin bias | yarnel_inbias.tcl | VCMI mirror in common centroid, follower beside its replica, pin resistors and switches symmetric about one axis | 146.7 x 92.4 um, 13558 um2 | doc/inbias.rst |
 
 ![core layout](doc/layout_core.png)
