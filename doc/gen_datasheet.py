@@ -1114,7 +1114,7 @@ MODEL_FIGURES = ("model_hd3_dbc", "model_offset_mv", "transistor_offset_mv", "mo
                  "model_idd_ua", "transistor_idd_ua", "f0_err_pct")
 
 
-def model_section(model, names, macro_rows, short):
+def model_section(model, names, macro_rows, short, netlist="the macro with its core extracted"):
     """Tables of the model bench: f0 and Q at each compared pair of codes, the other figures side
     by side, and the fitted parameters."""
     _, found = model
@@ -1128,8 +1128,8 @@ def model_section(model, names, macro_rows, short):
         if missing:
             raise DatasheetError(f"the model bench at {corner} does not print {', '.join(missing)}")
     out = [f"The model bench of run {short} fits the Verilog-A model from each corner's block simulations "
-           "(the extracted core for the node capacitance) and runs the model and the macro with its core "
-           "extracted through the same tester source and loads. Row model_f0 takes the largest f0 error.\n"]
+           f"(the extracted core for the node capacitance) and runs the model and {netlist} "
+           "through the same tester source and loads. Row model_f0 takes the largest f0 error.\n"]
     rows = []
     for corner in names:
         for tag in tags:
@@ -1447,7 +1447,7 @@ def render(data, figures):
         add("The model bench was not part of this run, so this datasheet gives no model figure and does not "
             "compare the model with the transistors.\n")
     else:
-        add(model_section(data["model"], names, data["macro_rows"], short))
+        add(model_section(data["model"], names, data["macro_rows"], short, macro_netlist.replace("macro", "the macro", 1)))
 
     # long records
     add("## Long records\n")
@@ -1503,7 +1503,7 @@ def render(data, figures):
         ["Trim constants", "`yarnel.trim.TrimSettings`, `yarnel/design.toml`", "schematic block testbenches"],
     ]
     if data["model"] is not None:
-        sources.append(["Model and transistors", f"sign-off run {short}, model bench", "model and core extracted"])
+        sources.append(["Model and transistors", f"sign-off run {short}, model bench", f"model and {short_netlist}"])
     if data["records"] is not None:
         for name, (_, record_run_info) in data["records"].items():
             sources.append([f"{name.capitalize()} record", f"commit {record_run_info['commit']}, "
