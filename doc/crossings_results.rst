@@ -1,6 +1,6 @@
 .. This file is written by benches/crossings.py (make crossings).
 
-Run of ``make crossings`` on commit d87e9ac, 2026-12-24, schematic netlists.
+Run of ``make crossings`` on commit 1af19a5, 2026-12-25, schematic netlists.
 
 unit (``benches/ota_block.sp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -28,18 +28,18 @@ bias (``benches/bias_block.sp``)
 figure                cold_high  hot_low  ss_rc_low  ff_rc_high  sf_cold_low  fs_cold_low
 ====================  =========  =======  =========  ==========  ===========  ===========
 deck ran              yes        yes      yes        yes         yes          yes        
-i_ref_ua              0.7336     1.374    1.035      0.9567      0.8227       0.8381     
-i_h_ua                1.557      2.893    2.144      2.046       1.706        1.746      
-v_r                   0.1209     0.1839   0.1277     0.171       0.1204       0.1226     
-vcm                   0.8677     0.8576   0.894      0.8158      0.8132       0.8888     
-vcmi_error_mv         0.4801     -14.24   -37.06     12.04       -10.93       -34.47     
-vg5                   1.01       1.174    1.102      1.025       0.9497       1.035      
-servo_error_mv        0.6163     1.728    1.627      0.3954      1.419        1.27       
-i_supply_ua           20.21      36.89    26.84      26.84       21.74        22.05      
-f0_step_max_pct       1.402      1.302    1.321      1.386       1.398        1.402      
-f0_span               1.87       1.764    1.811      1.853       1.869        1.871      
-loop_pm_min_deg       58.14      64.11    60.39      61.72       55.8         55.26      
-startup_settle_us_1u  8.219      9.952    10.21      10.35       10.38        8.921      
+i_ref_ua              0.7329     1.375    1.031      0.9593      0.8213       0.8367     
+i_h_ua                1.555      2.895    2.137      2.051       1.703        1.743      
+v_r                   0.121      0.1842   0.1277     0.1713      0.1205       0.1227     
+vcm                   0.8678     0.858    0.8939     0.8163      0.8132       0.8889     
+vcmi_error_mv         -2.345     -0.5308  -16.18     8.555       -8.843       -12.08     
+vg5                   1.009      1.174    1.1        1.025       0.9491       1.034      
+servo_error_mv        0.6154     1.728    1.621      0.3966      1.417        1.269      
+i_supply_ua           21.7       39.97    29.2       28.88       23.44        24.02      
+f0_step_max_pct       1.404      1.303    1.323      1.386       1.4          1.404      
+f0_span               1.871      1.765    1.813      1.854       1.87         1.872      
+loop_pm_min_deg       58.17      64.23    60.45      61.85       55.83        55.36      
+startup_settle_us_1u  31.65      10.48    14.82      10.53       17.08        11.34      
 ====================  =========  =======  =========  ==========  ===========  ===========
 
 
@@ -50,13 +50,13 @@ Q DAC (``benches/qdac_block.sp``)
 figure                cold_high  hot_low  ss_rc_low  ff_rc_high  sf_cold_low  fs_cold_low
 ====================  =========  =======  =========  ==========  ===========  ===========
 deck ran              yes        yes      yes        yes         yes          yes        
-i_q_ua                1.309      2.405    1.77       1.734       1.415        1.458      
-vg5q                  0.9535     1.051    1.02       0.9442      0.8903       0.9763     
-iq_step_max_pct       3.031      3.018    3.028      3.028       3.034        3.03       
-gq_step_max_pct       8.099      6.871    7.335      7.557       8.183        8.153      
-gq_span               3.843      3.165    3.46       3.589       3.884        3.86       
-loop_pm_min_deg       84.46      85.73    84.97      85.26       84.38        84.82      
-startup_settle_us_1u  6.606      10.38    10.6       10.19       10.77        9.442      
+i_q_ua                1.307      2.406    1.764      1.739       1.413        1.456      
+vg5q                  0.9531     1.051    1.019      0.9447      0.8898       0.9758     
+iq_step_max_pct       3.031      3.018    3.029      3.028       3.034        3.03       
+gq_step_max_pct       8.115      6.88     7.353      7.561       8.2          8.171      
+gq_span               3.851      3.169    3.468      3.591       3.892        3.869      
+loop_pm_min_deg       84.45      85.73    84.96      85.26       84.37        84.81      
+startup_settle_us_1u  8.295      10.91    10.96      11.13       11.15        9.767      
 ====================  =========  =======  =========  ==========  ===========  ===========
 
 
@@ -83,7 +83,7 @@ ring_ratio       7.905e-05  1.162e-06  4.725e-06  2.238e-05   5.45e-05     6.397
 macro (``signoff sim``)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-- startup at cold_high, exit status 0: row startup, met on the schematic: 8.09381 us (at most 20) at slow temp=-40.0 vdd=1.98 row startup_cm, met on the schematic: 7.577 mV (at most 40) at slow temp=-40.0 vdd=1.98 row startup_vcmi, met on the schematic: 0.477 mV (at most 10) at slow temp=-40.0 vdd=1.98 row startup_supply, met on the schematic: 0 % (at most 3) at slow temp=-40.0 vdd=1.98
-- offset at cold_high, exit status 0: offset slow temp=-40.0 vdd=1.98: cm_bp_mv=7.577, cm_lp_mv=7.5075, vos_bp_mv=4.3992e-09, vos_mv=3.8198e-09
-- startup at hot_low, exit status 1: row startup, met on the schematic: 12.3517 us (at most 20) at fast temp=85.0 vdd=1.62 row startup_cm, met on the schematic: 14.689 mV (at most 40) at fast temp=85.0 vdd=1.62 row startup_vcmi, missed on the schematic: 14.282 mV (at most 10) at fast temp=85.0 vdd=1.62 row startup_supply, met on the schematic: 0 % (at most 3) at fast temp=85.0 vdd=1.62
-- offset at hot_low, exit status 0: offset fast temp=85.0 vdd=1.62: cm_bp_mv=-14.544, cm_lp_mv=-14.69, vos_bp_mv=4.6281e-09, vos_mv=-2.6016e-05
+- startup at cold_high, exit status 1: row startup, missed: 153.833 us (at most 20) at slow temp=-40.0 vdd=1.98 row startup_cm, met: 7.606 mV (at most 40) at slow temp=-40.0 vdd=1.98 row startup_vcmi, met: 2.386 mV (at most 10) at slow temp=-40.0 vdd=1.98 row startup_supply, met: 0 % (at most 3) at slow temp=-40.0 vdd=1.98
+- offset at cold_high, exit status 0: offset slow temp=-40.0 vdd=1.98: cm_bp_mv=7.6062, cm_lp_mv=7.5321, vos_bp_mv=-7.0873e-08, vos_mv=-6.0207e-08
+- startup at hot_low, exit status 0: row startup, met: 12.9983 us (at most 20) at fast temp=85.0 vdd=1.62 row startup_cm, met: 14.613 mV (at most 40) at fast temp=85.0 vdd=1.62 row startup_vcmi, met: 0.537 mV (at most 10) at fast temp=85.0 vdd=1.62 row startup_supply, met: 0.000439914 % (at most 3) at fast temp=85.0 vdd=1.62
+- offset at hot_low, exit status 0: offset fast temp=85.0 vdd=1.62: cm_bp_mv=-14.499, cm_lp_mv=-14.612, vos_bp_mv=-6.24e-08, vos_mv=-2.6081e-05

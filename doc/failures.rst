@@ -509,3 +509,13 @@ Ring-down too short at slow
    4 us, so the measure of the thirteenth crossing found nothing and
    loop_stability had no value at slow. The record now runs to 14 us, where
    twelve periods fit down to the deck's own floor of 1.4 MHz.
+
+Start-up at cold_high moved by the end of the boost
+   At the crossing of ss, -40 C and 1.98 V (``make crossings``, every leaf
+   block extracted) the start-up record read 153.8 us against 20 us. The
+   supply current of the bias block, which includes the input pin bias, rises
+   by up to 0.8% in the 30 us before the boost ends at 156.3 us and crosses
+   1% at its end, while the timer's inverter pulls RS from 1.98 V to 1.30 V
+   and MTS, whose gate is the VCMI mirror's PV, leaves triode. Not fixed: the
+   crossing is outside the sign-off's corners, and the item is on the pending
+   list.
