@@ -99,7 +99,10 @@ boost at 127.9 to 135.9 us (at most 190 us). Each block is inside its area row
 (buffer), 31 s (core), 8 s (input pin bias), 9 s (Q DAC) and 2562 s (macro).
 
 CI is meant to stay within 30 minutes on 8 cores and 120 CPU-minutes, and it
-does not: this run used 246.9 CPU-minutes. With every leaf block extracted a
+does not: this run used 246.9 CPU-minutes, and the clean-clone CI run of
+commit 397f6f8, which changed only documents, tests and the datasheet
+generator after it and gave the same values, used 248.6 CPU-minutes in
+2230 s with nothing else running. With every leaf block extracted a
 macro operating point takes about 11 s and a netlist setup about 8 s, and the
 longest benches are the two DAC mismatch benches (about 99 minutes of
 single-thread runs together), offset (37), drift (31), hd3 (25), start-up
